@@ -1,0 +1,17 @@
+* =============================================================================
+* da_net.spice    small hierarchy for the absorption generator test
+* =============================================================================
+
+.subckt unit top bottom
+xc1 top bottom cap_cmim w=10u l=10u
+.ends unit
+
+.subckt pair vss plus minus
+xa plus inner unit
+xb inner minus unit
+xw inner vss cparasitic c=1f
+.ends pair
+
+.subckt root vss in out
+xp vss in out pair
+.ends root

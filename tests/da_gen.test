@@ -1,0 +1,47 @@
+# =============================================================================
+# da_gen.test    tests of the absorption-branch generator
+# =============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set generator [file join $root tools da_gen.tcl]
+set netlist [file join $root tests cases da_net.spice]
+
+proc generate {args} {
+    global generator
+    set output [file join [temporaryDirectory] da_[pid].inc]
+    exec [info nameofexecutable] $generator $output {*}$args
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    file delete $output
+    return $text
+}
+
+test flat-1 {plates on ports take the parent's flat names} -body {
+    set text [generate root:xdut -- $netlist]
+    list [regexp -line {^rda1_1 xdut\.in da1_1 } $text] \
+         [regexp -line {^cda1_1 da1_1 xdut\.xp\.inner } $text]
+} -result {1 1}
+
+test count-1 {five branches for each unit} -body {
+    llength [regexp -all -inline -line {^rda} [generate root:xdut -- $netlist]]
+} -result 10
+
+test value-1 {the branch is 1.76e-3 of the unit and tau sets R} -body {
+    set text [generate root:xdut -- $netlist]
+    list [regexp -line {^cda1_1 \S+ \S+ \{1\.76e-3\*\(cap_carea\*100\+1\.6e-15\)\}$} $text] \
+         [regexp -line {^rda1_5 \S+ \S+ \{1e-04/\(} $text]
+} -result {1 1}
+
+test missing-1 {an unknown root fails} -body {
+    generate nothing:xdut -- $netlist
+} -returnCodes error -match glob -result {*no .subckt nothing*}
+
+test missing-2 {a missing netlist fails} -body {
+    generate root:xdut -- [file join [temporaryDirectory] no_such.spice]
+} -returnCodes error -match glob -result {*can't open*}
+
+cleanupTests
