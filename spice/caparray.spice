@@ -1,0 +1,93 @@
+* =============================================================================
+* caparray.spice    sampling capacitors and their switches
+* =============================================================================
+
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn p1 p1b p1e p1eb p2 p2b
++ prst prstb
+
+* -----------------------------------------------------------------------------
+* Sampling capacitors, 4 x 250 fF a side
+* -----------------------------------------------------------------------------
+
+* 12.85u square: 248 fF area, about 250 fF with its perimeter
+xcsp1  sump   bpp    cap_cmim w=12.85u l=12.85u
+xcsp2  sump   bpp    cap_cmim w=12.85u l=12.85u
+xcsp3  sump   bpp    cap_cmim w=12.85u l=12.85u
+xcsp4  sump   bpp    cap_cmim w=12.85u l=12.85u
+xcsn1  sumn   bpn    cap_cmim w=12.85u l=12.85u
+xcsn2  sumn   bpn    cap_cmim w=12.85u l=12.85u
+xcsn3  sumn   bpn    cap_cmim w=12.85u l=12.85u
+xcsn4  sumn   bpn    cap_cmim w=12.85u l=12.85u
+
+* -----------------------------------------------------------------------------
+* Dummy ring around the 4 x 2 core
+* -----------------------------------------------------------------------------
+
+xcd1   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd2   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd3   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd4   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd5   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd6   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd7   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd8   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd9   vss    vss    cap_cmim w=12.85u l=12.85u
+xcd10  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd11  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd12  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd13  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd14  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd15  vss    vss    cap_cmim w=12.85u l=12.85u
+xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
+
+* -----------------------------------------------------------------------------
+* Top plates to vcm
+* -----------------------------------------------------------------------------
+
+* The summing nodes carry NMOS switches alone, with vcm as the far end of
+* each, so an off switch sees about 0 V in hold. p1b, p1eb and prstb stay
+* unused.
+* 10u/0.45u: 230 Ohm at vcm (460 at ss_hot), same charge on both sides
+xmtp   sump   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
+xmtn   sumn   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
+
+* -----------------------------------------------------------------------------
+* Flip of the bottom plates onto the outputs
+* -----------------------------------------------------------------------------
+
+* 20u/0.45u with 40u/0.4u: below 280 Ohm over 0.75 to 1.65 V at ss_hot
+xmfpn  bpp    p2     outp   vss    sg13_hv_nmos w=20u  l=0.45u ng=2
+xmfpp  bpp    p2b    outp   vdda   sg13_hv_pmos w=40u  l=0.4u  ng=4
+xmfnn  bpn    p2     outn   vss    sg13_hv_nmos w=20u  l=0.45u ng=2
+xmfnp  bpn    p2b    outn   vdda   sg13_hv_pmos w=40u  l=0.4u  ng=4
+
+* -----------------------------------------------------------------------------
+* Output reset to vcm in track
+* -----------------------------------------------------------------------------
+
+* 30u/0.45u: 155 Ohm at vcm and ss_hot, presets 10 pF behind 1 kOhm
+xmrp   outp   p1     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
+xmrn   outn   p1     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
+
+* -----------------------------------------------------------------------------
+* Test-mode reset of both plates
+* -----------------------------------------------------------------------------
+
+* 4u/0.45u: below 1.2 kOhm at ss_hot, the reset lasts 500 us
+xmztp  sump   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+xmztn  sumn   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+xmzbp  bpp    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+xmzbn  bpn    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+
+xcwsp  sump   vss    cparasitic c=10f
+xcwsn  sumn   vss    cparasitic c=10f
+xcwbp  bpp    vss    cparasitic c=20f
+xcwbn  bpn    vss    cparasitic c=20f
+xcwop  outp   vss    cparasitic c=30f
+xcwon  outn   vss    cparasitic c=30f
+
+.ends caparray

@@ -1,0 +1,45 @@
+* =============================================================================
+* cmfb.spice    switched-capacitor common-mode feedback
+* =============================================================================
+
+.subckt cmfb vdda vss vcm outp outn cmc p1 p1b p2 p2b ncmref
+
+* -----------------------------------------------------------------------------
+* Sense capacitors
+* -----------------------------------------------------------------------------
+
+* 2 x 12.85u square: 500 fF a side against 0.7 pF of cmc gates, divider 0.6
+xccp1  cmc    sensp  cap_cmim w=12.85u l=12.85u
+xccp2  cmc    sensp  cap_cmim w=12.85u l=12.85u
+xccn1  cmc    sensn  cap_cmim w=12.85u l=12.85u
+xccn2  cmc    sensn  cap_cmim w=12.85u l=12.85u
+
+* -----------------------------------------------------------------------------
+* Refresh in track
+* -----------------------------------------------------------------------------
+
+* The capacitors are charged to vcm - ncmref while the outputs sit on vcm,
+* so in hold cmc departs from the refresh level by the output common-mode
+* error. p1b stays unused.
+* 2u/0.45u: small charge on cmc, a 2 ns time constant is ample in track
+xmrc   cmc    p1     ncmref vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+xmrsp  sensp  p1     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+xmrsn  sensn  p1     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+
+* -----------------------------------------------------------------------------
+* Connection to the outputs in hold
+* -----------------------------------------------------------------------------
+
+* 4u/0.45u with 8u/0.4u: below 1.4 kOhm, pole above 200 MHz with 0.5 pF
+xmhpn  sensp  p2     outp   vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+xmhpp  sensp  p2b    outp   vdda   sg13_hv_pmos w=8u   l=0.4u  ng=1
+xmhnn  sensn  p2     outn   vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+xmhnp  sensn  p2b    outn   vdda   sg13_hv_pmos w=8u   l=0.4u  ng=1
+
+* -----------------------------------------------------------------------------
+* Estimated wire loads
+* -----------------------------------------------------------------------------
+
+xcwc   cmc    vss    cparasitic c=10f
+
+.ends cmfb
