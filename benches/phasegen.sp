@@ -1,0 +1,110 @@
+phasegen testbench
+* =============================================================================
+* phasegen.sp    phase timing, gaps and edges into gate loads
+* =============================================================================
+
+.param vddd=1.2
+.include ../spice/phasegen.spice
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+
+vsup   vdda    0     {vdd}
+vlog   vddd    0     {vddd}
+
+* -----------------------------------------------------------------------------
+* Logic drivers
+* -----------------------------------------------------------------------------
+
+* Three tracks of 450 ns, the third cut short by a reset, and one test-mode window
+vtrk   trk_s   0     pulse(0 {vddd} 50n 1n 1n 449n 1u)
+vrst   rst_s   0     pulse(0 {vddd} 2.2u 1n 1n 199n 10u)
+vtmx   tmx_s   0     pulse(0 {vddd} 0.3u 1n 1n 1.399u 10u)
+rtrk   trk_s   trk_b 50
+rrst   rst_s   rst_b 50
+rtmx   tmx_s   tmx_b 50
+xbtrk  trk     trk_b vddd  0  sg13g2_buf_2
+xbrst  rst     rst_b vddd  0  sg13g2_buf_2
+xbtmx  tmx     tmx_b vddd  0  sg13g2_buf_2
+
+* -----------------------------------------------------------------------------
+* Device under test and switch-gate loads
+* -----------------------------------------------------------------------------
+
+xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb phasegen
+
+cl1    p1      0     0.5p
+cl2    p1b     0     0.5p
+cl3    p1e     0     0.5p
+cl4    p1eb    0     0.5p
+cl5    p2      0     0.5p
+cl6    p2b     0     0.5p
+cl7    prst    0     0.5p
+cl8    prstb   0     0.5p
+cl9    ptm     0     0.5p
+cl10   ptmb    0     0.5p
+
+* -----------------------------------------------------------------------------
+* Analysis and figures
+* -----------------------------------------------------------------------------
+
+.control
+tran 0.02n 3.2u
+
+let half = v(vdda)[0] / 2
+let low  = v(vdda)[0] * 0.1
+let high = v(vdda)[0] * 0.9
+
+* Sampling edge of the second track and the following return to track
+meas tran t_p1e_fall when v(p1e)=$&half fall=1 td=1.2u
+meas tran t_p1_fall  when v(p1)=$&half  fall=1 td=1.2u
+meas tran t_p2_rise  when v(p2)=$&half  rise=1 td=1.2u
+meas tran t_p2_fall  when v(p2)=$&half  fall=1 td=1.2u
+meas tran t_p1_rise  when v(p1)=$&half  rise=1 td=1.6u
+meas tran t_p1e_rise when v(p1e)=$&half rise=1 td=1.6u
+let lead_p1e_ns = 1e9 * (t_p1_fall - t_p1e_fall)
+let gap_12_ns   = 1e9 * (t_p2_rise - t_p1_fall)
+let gap_21_ns   = 1e9 * (t_p1_rise - t_p2_fall)
+let gap_2e_ns   = 1e9 * (t_p1e_rise - t_p2_fall)
+print lead_p1e_ns gap_12_ns gap_21_ns gap_2e_ns
+
+* Slowest 10-90 % edge of any output
+let edge_max_ns = 0
+foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb
+  meas tran t_r trig v({$out}) val=$&low rise=1 td=0.2u targ v({$out}) val=$&high rise=1 td=0.2u
+  meas tran t_f trig v({$out}) val=$&high fall=1 td=0.2u targ v({$out}) val=$&low fall=1 td=0.2u
+  if 1e9 * t_r > edge_max_ns
+    let edge_max_ns = 1e9 * t_r
+  end
+  if 1e9 * t_f > edge_max_ns
+    let edge_max_ns = 1e9 * t_f
+  end
+end
+print edge_max_ns
+
+* Any time with the hold phase and a track phase both above half supply
+let both = (v(p1) > half) * (v(p2) > half) + (v(p1e) > half) * (v(p2) > half)
+let overlap = vecmax(both) > 0
+print overlap
+
+* Reset in mid-track must hold every sampling phase low
+meas tran rst_p1  max v(p1)  from=2.23u to=2.4u
+meas tran rst_p1e max v(p1e) from=2.23u to=2.4u
+meas tran rst_p2  max v(p2)  from=2.23u to=2.4u
+let rst_max_v = rst_p1
+if rst_p1e > rst_max_v
+  let rst_max_v = rst_p1e
+end
+if rst_p2 > rst_max_v
+  let rst_max_v = rst_p2
+end
+print rst_max_v
+
+* Quiescent supply current late in the first hold
+meas tran idd_q avg i(vsup) from=0.8u to=1.0u
+let idd_static_ua = -1e6 * idd_q
+print idd_static_ua
+.endc
+
+.end

@@ -1,0 +1,48 @@
+* =============================================================================
+* th_bench.inc    supplies, reference and loads of th_top benches
+* =============================================================================
+*
+* The deck gives the input sources vsp, vsn (before 200 Ohm), the logic sources (clk_s_src,
+* clk_src, rst_n_src, mode_src, start_src, code bits), the SAR controls sar_src, sarb_src,
+* sarrst_src and the model seq_rtl.
+
+.include ../spice/th_top.spice
+.include sarload.inc
+.include da.inc
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+vdda   vdda   0 {vdd}
+vddd   vddd   0 {vddd}
+vcmsrc vcmsrc 0 1.2
+rcm    vcmsrc vcm 50
+
+* ----------------------------------------------------------------------------
+* Inputs through their source impedance
+* ----------------------------------------------------------------------------
+rsp vsp vinp 200
+rsn vsn vinn 200
+rclks clk_s_src clk_s 50
+rclk  clk_src   clk   50
+rrst  rst_n_src rst_n 50
+rmode mode_src  mode  50
+rstrt start_src start 50
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
++ ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+xload vdda 0 vcm outp outn sar sarb sarrst sarload
+rsar  sar_src    sar    50
+rsarb sarb_src   sarb   50
+rsarr sarrst_src sarrst 50
+
+* Tester: pad, package and tester input, off chip
+ctp atp 0 10p
+ctn atn 0 10p
