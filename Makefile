@@ -31,10 +31,14 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # -----------------------------------------------------------------------------
 # Absorption branches
 # -----------------------------------------------------------------------------
-da: benches/da.inc
+da: benches/da.inc benches/da_tand.inc
 
-benches/da.inc: tools/da_gen.tcl $(NETLIST) benches/sarload.inc
-	$(TCLSH) tools/da_gen.tcl $@ th_top:xdut sarload:xload -- $(NETLIST) benches/sarload.inc
+benches/da.inc: tools/da_gen.tcl $(NETLIST) benches/sarload.inc benches/th_bench.inc
+	$(TCLSH) tools/da_gen.tcl $@ xdut xload -- $(NETLIST) benches/sarload.inc benches/th_bench.inc
+
+# The tan d bench runs one copy of the circuit a level.
+benches/da_tand.inc: tools/da_gen.tcl $(NETLIST) benches/sarload.inc benches/tand.sp
+	$(TCLSH) tools/da_gen.tcl $@ xpos xloadpos xneg xloadneg -- $(NETLIST) benches/sarload.inc benches/tand.sp
 
 # -----------------------------------------------------------------------------
 # Simulation and tests

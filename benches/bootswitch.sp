@@ -79,10 +79,10 @@ let ron_lo_ohm  = (drop_b - drop_a) / (isw_b - isw_a)
 let ron_mid_ohm = (drop_d - drop_c) / (isw_d - isw_c)
 let ron_hi_ohm  = (drop_f - drop_e) / (isw_f - isw_e)
 let ron_max_ohm = ron_lo_ohm
-if ron_mid_ohm > ron_max_ohm
+if ron_mid_ohm gt ron_max_ohm
   let ron_max_ohm = ron_mid_ohm
 end
-if ron_hi_ohm > ron_max_ohm
+if ron_hi_ohm gt ron_max_ohm
   let ron_max_ohm = ron_hi_ohm
 end
 print ron_lo_ohm ron_mid_ohm ron_hi_ohm
@@ -93,7 +93,7 @@ let vtrk = v(vinb) - v(voutb)
 meas tran err_a find vtrk at=2.495u
 meas tran err_b find vtrk at=5.495u
 let track_err_mv = 1000 * abs(err_a)
-if abs(err_b) > abs(err_a)
+if abs(err_b) gt abs(err_a)
   let track_err_mv = 1000 * abs(err_b)
 end
 print track_err_mv
@@ -140,7 +140,7 @@ foreach side a b
   let s = 0.5 * (s + abs(nx - c2) + abs(s - abs(nx - c2)))
   let s = 0.5 * (s + abs(nx) + abs(s - abs(nx)))
   let s = 0.5 * (s + abs(c2 - nd) + abs(s - abs(c2 - nd)))
-  if vecmax(s) > vmax_dev_v
+  if vecmax(s) gt vmax_dev_v
     let vmax_dev_v = vecmax(s)
   end
 end

@@ -44,14 +44,16 @@ vth0 th0 0 0
 * SAR: connected through the hold
 vsar   sar_src    0 pwl(0 0 1.003u 0 1.004u {vdd})
 vsarb  sarb_src   0 pwl(0 {vdd} 1.003u {vdd} 1.004u 0)
+vsare  sare_src   0 pwl(0 0 1.003u 0 1.004u {vdd})
 vsarr  sarrst_src 0 pwl(0 {vdd} 0.999u {vdd} 1u 0)
 
 .control
 save v(outp) v(outn)
 tran 2n 2u
+let vout = v(outp) - v(outn)
 
-meas tran early find v(outp,outn) at=1.3u
-meas tran late find v(outp,outn) at=1.8u
+meas tran early find vout at=1.3u
+meas tran late find vout at=1.8u
 let droop_mv = abs(late - early)*1e3
 let held_v = late
 print droop_mv held_v

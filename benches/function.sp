@@ -42,42 +42,44 @@ vth2 th2 0 0
 vth1 th1 0 0
 vth0 th0 0 0
 
-* SAR: switch closed from 3 ns to 520 ns into hold, reset to vcm from 530 ns to the next hold
+* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
 vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
-save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn)
+save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn) v(xload.botp) v(xload.botn)
 tran 2n 8.6u
+let vin = v(vsp) - v(vsn)
+let vout = v(outp) - v(outn)
+let vsar = v(xload.topp) - v(xload.botp) - v(xload.topn) + v(xload.botn)
 
 let held_worst = 0
 let sar_worst = 0
 let k = 1
-while k < 9
+while k lt 9
   let tsample = k*1e-6
   let tread = tsample + 500e-9
   let tcapture = tsample + 528e-9
-  meas tran sampled find v(vsp,vsn) at=$&tsample
-  meas tran held find v(outp,outn) at=$&tread
-  meas tran captured find v(xload.topp,xload.topn) at=$&tcapture
+  meas tran sampled find vin at=$&tsample
+  meas tran held find vout at=$&tread
+  meas tran captured find vsar at=$&tcapture
   let held_error = abs(held - sampled)
   let sar_error = abs(captured - sampled)
-  if held_error > held_worst
+  if held_error gt held_worst
     let held_worst = held_error
   end
-  if sar_error > sar_worst
+  if sar_error gt sar_worst
     let sar_worst = sar_error
   end
   let k = k + 1
 end
 
-let held_err_mv = held_worst*1e3
+* The SAR's capture is judged on its own, so a late SAR switch that sees the output reset
+* shows even when the held output is right.
+let max_err_mv = held_worst*1e3
 let sar_err_mv = sar_worst*1e3
-let max_err_mv = held_err_mv
-if sar_err_mv > max_err_mv
-  let max_err_mv = sar_err_mv
-end
-print held_err_mv sar_err_mv max_err_mv
+print max_err_mv sar_err_mv
 .endc
 .end

@@ -50,7 +50,7 @@ cl10   ptmb    0     0.5p
 * -----------------------------------------------------------------------------
 
 .control
-tran 0.02n 3.2u
+tran 0.2n 3.2u
 
 let half = v(vdda)[0] / 2
 let low  = v(vdda)[0] * 0.1
@@ -74,18 +74,18 @@ let edge_max_ns = 0
 foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb
   meas tran t_r trig v({$out}) val=$&low rise=1 td=0.2u targ v({$out}) val=$&high rise=1 td=0.2u
   meas tran t_f trig v({$out}) val=$&high fall=1 td=0.2u targ v({$out}) val=$&low fall=1 td=0.2u
-  if 1e9 * t_r > edge_max_ns
+  if 1e9 * t_r gt edge_max_ns
     let edge_max_ns = 1e9 * t_r
   end
-  if 1e9 * t_f > edge_max_ns
+  if 1e9 * t_f gt edge_max_ns
     let edge_max_ns = 1e9 * t_f
   end
 end
 print edge_max_ns
 
 * Any time with the hold phase and a track phase both above half supply
-let both = (v(p1) > half) * (v(p2) > half) + (v(p1e) > half) * (v(p2) > half)
-let overlap = vecmax(both) > 0
+let both = (v(p1) gt half) * (v(p2) gt half) + (v(p1e) gt half) * (v(p2) gt half)
+let overlap = vecmax(both) gt 0
 print overlap
 
 * Reset in mid-track must hold every sampling phase low
@@ -93,10 +93,10 @@ meas tran rst_p1  max v(p1)  from=2.23u to=2.4u
 meas tran rst_p1e max v(p1e) from=2.23u to=2.4u
 meas tran rst_p2  max v(p2)  from=2.23u to=2.4u
 let rst_max_v = rst_p1
-if rst_p1e > rst_max_v
+if rst_p1e gt rst_max_v
   let rst_max_v = rst_p1e
 end
-if rst_p2 > rst_max_v
+if rst_p2 gt rst_max_v
   let rst_max_v = rst_p2
 end
 print rst_max_v

@@ -39,9 +39,10 @@ vth2 th2 0 0
 vth1 th1 0 0
 vth0 th0 0 0
 
-* SAR: switch closed from 3 ns to 520 ns into hold, reset to vcm from 530 ns to the next hold
+* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
 vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control

@@ -39,24 +39,26 @@ vth2 th2 0 0
 vth1 th1 0 0
 vth0 th0 0 0
 
-* SAR: switch closed from 3 ns to 520 ns into hold, reset to vcm from 530 ns to the next hold
+* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
 vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn)
 tran 1n 3.6u
+let vout = v(outp) - v(outn)
 
 * -FS to +FS at hold 2, +FS to -FS at hold 3
-meas tran rise_400 find v(outp,outn) at=2.4u
-meas tran rise_500 find v(outp,outn) at=2.5u
-meas tran fall_400 find v(outp,outn) at=3.4u
-meas tran fall_500 find v(outp,outn) at=3.5u
+meas tran rise_400 find vout at=2.4u
+meas tran rise_500 find vout at=2.5u
+meas tran fall_400 find vout at=3.4u
+meas tran fall_500 find vout at=3.5u
 let rise_mv = abs(rise_400 - rise_500)*1e3
 let fall_mv = abs(fall_400 - fall_500)*1e3
 let dev_mv = rise_mv
-if fall_mv > dev_mv
+if fall_mv gt dev_mv
   let dev_mv = fall_mv
 end
 print rise_mv fall_mv dev_mv

@@ -39,21 +39,23 @@ vth2 th2 0 0
 vth1 th1 0 0
 vth0 th0 0 0
 
-* SAR: switch closed from 3 ns to 520 ns into hold, reset to vcm from 530 ns to the next hold
+* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
 vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn)
 tran 2n 68.6u
+let vout = v(outp) - v(outn)
 
 * Held samples at 500 ns into holds 5 to 68, written for tools/sfdr.tcl
 let samples = vector(64)
 let k = 0
-while k < 64
+while k lt 64
   let tread = (k + 5)*1e-6 + 500e-9
-  meas tran held find v(outp,outn) at=$&tread
+  meas tran held find vout at=$&tread
   let samples[k] = held
   let k = k + 1
 end

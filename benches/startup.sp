@@ -72,7 +72,7 @@ meas tran tlast when errall=0.01 cross=last
 * Time from the start of the ramp to half the current, so a start during the
 * ramp shows even when settle_us is 0
 let frac = iout/$iopval
-meas tran thalf when frac=0.5 cross=1
+meas tran thalf when frac=0.5 rise=last
 let start_us = thalf*1e6
 print start_us
 let ok = (op1.iop ge op1.iop_lo) & (op1.iop le op1.iop_hi)

@@ -5,8 +5,9 @@
 * =============================================================================
 
 .param vddd=1.2
-.param lvl=0.9
-.include th_bench.inc
+.include ../spice/th_top.spice
+.include sarload.inc
+.include da_tand.inc
 
 * The sequencer resets for 4 cycles here. The operating point tracks a zero input, so both
 * plates of every Cs sit on vcm and every absorption branch holds 0 V, which is the relaxed
@@ -14,21 +15,21 @@
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_short.vvp"]
 
 * ----------------------------------------------------------------------------
-* Input
+* Supplies and shared logic
 * ----------------------------------------------------------------------------
-* The level is applied during the reset, before the measurement starts.
-vsp vsp 0 pwl(0 1.2 0.3u 1.2 0.301u {1.2 + lvl/2})
-vsn vsn 0 pwl(0 1.2 0.3u 1.2 0.301u {1.2 - lvl/2})
+* Each level runs on its own copy of the circuit, side by side in one transient, because
+* d_cosim can't restart Icarus for a second run in one ngspice session. The copies share
+* only ideal sources, so neither sees the other.
+vdda   vdda      0 {vdd}
+vddd   vddd      0 {vddd}
 
-* ----------------------------------------------------------------------------
-* Clocks and logic
-* ----------------------------------------------------------------------------
 * clk_s stays low through test mode, so the SAR keeps its switch closed.
 vclks  clk_s_src 0 0
 vclk   clk_src   0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 vrst   rst_n_src 0 pwl(0 0 120n 0 121n {vddd})
 vmode  mode_src  0 {vddd}
 vstart start_src 0 pwl(0 0 420n 0 421n {vddd})
+
 * ts = 1, th = 130
 vts3 ts3 0 0
 vts2 ts2 0 0
@@ -45,61 +46,119 @@ vth2 th2 0 0
 vth1 th1 0 {vddd}
 vth0 th0 0 0
 
+* SAR sampling throughout
+vsar   sar    0 {vdd}
+vsarb  sarb   0 0
+vsare  sare   0 {vdd}
+vsarr  sarrst 0 0
 
-vsar   sar_src    0 {vdd}
-vsarb  sarb_src   0 0
-vsarr  sarrst_src 0 0
+* ----------------------------------------------------------------------------
+* Level +FS
+* ----------------------------------------------------------------------------
+* The level is applied during the reset, before the measurement starts.
+vcmpos   vcmsrc_pos 0 1.2
+rcmpos   vcmsrc_pos vcm_pos 50
+vsppos   vsp_pos 0 pwl(0 1.2 0.3u 1.2 0.301u 1.65)
+vsnpos   vsn_pos 0 pwl(0 1.2 0.3u 1.2 0.301u 0.75)
+rsppos   vsp_pos vinp_pos 200
+rsnpos   vsn_pos vinn_pos 200
+rclkspos clk_s_src clk_s_pos 50
+rclkpos  clk_src   clk_pos   50
+rrstpos  rst_n_src rst_n_pos 50
+rmodepos mode_src  mode_pos  50
+rstrtpos start_src start_pos 50
+
+xpos vdda 0 vddd vcm_pos vinp_pos vinn_pos outp_pos outn_pos atp_pos atn_pos
++ clk_s_pos clk_pos rst_n_pos mode_pos start_pos
++ ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
+xloadpos vdda 0 vcm_pos outp_pos outn_pos sar sarb sare sarrst sarload
+
+* Tester: pad, package and tester input, off chip
+ctppos atp_pos 0 10p
+ctnpos atn_pos 0 10p
+
+* Boost capacitors: a start for the operating point only
+.nodeset v(xpos.xana.xswp.bt)=3.1 v(xpos.xana.xswn.bt)=3.1 v(xpos.xana.xswp.g)=3.1
++ v(xpos.xana.xswn.g)=3.1
+
+* ----------------------------------------------------------------------------
+* Level -FS
+* ----------------------------------------------------------------------------
+* The level is applied during the reset, before the measurement starts.
+vcmneg   vcmsrc_neg 0 1.2
+rcmneg   vcmsrc_neg vcm_neg 50
+vspneg   vsp_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 0.75)
+vsnneg   vsn_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 1.65)
+rspneg   vsp_neg vinp_neg 200
+rsnneg   vsn_neg vinn_neg 200
+rclksneg clk_s_src clk_s_neg 50
+rclkneg  clk_src   clk_neg   50
+rrstneg  rst_n_src rst_n_neg 50
+rmodeneg mode_src  mode_neg  50
+rstrtneg start_src start_neg 50
+
+xneg vdda 0 vddd vcm_neg vinp_neg vinn_neg outp_neg outn_neg atp_neg atn_neg
++ clk_s_neg clk_neg rst_n_neg mode_neg start_neg
++ ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
+xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarload
+
+* Tester: pad, package and tester input, off chip
+ctpneg atp_neg 0 10p
+ctnneg atn_neg 0 10p
+
+* Boost capacitors: a start for the operating point only
+.nodeset v(xneg.xana.xswp.bt)=3.1 v(xneg.xana.xswn.bt)=3.1 v(xneg.xana.xswp.g)=3.1
++ v(xneg.xana.xswn.g)=3.1
 
 .control
-save v(atp) v(atn) v(vsp) v(vsn) v(vdda) v(xdut.xana.p1) v(xdut.xana.p1e) v(xdut.xana.p2)
+save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)
++ v(xpos.xana.p1) v(xpos.xana.p1e) v(xpos.xana.p2) v(xneg.xana.p1) v(xneg.xana.p1e) v(xneg.xana.p2)
+tran 2n 14.3u
+let half = v(vdda)[0]/2
 echo "level_v,ts_s,th_s,error_v" > tand_reads.csv
 let preset_worst = 0
-let run = 0
-while run < 2
-  if run = 1
-    alterparam lvl=-0.9
-    reset
-  end
-  tran 2n 14.3u
-  let half = v(vdda)[0]/2
 
-  * sampling instant, and ts and th in analog time
-  meas tran sample_time when v(xdut.xana.p1e)=$&half fall=2
-  meas tran track_start when v(xdut.xana.p1)=$&half rise=1
-  meas tran track_end when v(xdut.xana.p1)=$&half fall=2
-  meas tran hold_start when v(xdut.xana.p2)=$&half rise=1
-  meas tran hold_end when v(xdut.xana.p2)=$&half fall=1
+foreach level pos neg
+  let vin = v(vsp_$level) - v(vsn_$level)
+  let vtest = v(atp_$level) - v(atn_$level)
+
+  * phases of the measurement, after the reset that starts at the operating point
+  meas tran track_start when v(x$level.xana.p1)=$&half rise=1
+  meas tran sample_time when v(x$level.xana.p1e)=$&half fall=1 td=$&track_start
+  meas tran track_end when v(x$level.xana.p1)=$&half fall=1 td=$&track_start
+  meas tran hold_start when v(x$level.xana.p2)=$&half rise=1 td=$&track_start
+  meas tran hold_end when v(x$level.xana.p2)=$&half fall=1 td=$&hold_start
   let ts_ns = (track_end - track_start)*1e9
   let th_us = (hold_end - hold_start)*1e6
   print ts_ns th_us
 
   * tester pins at the start of hold, preset to vcm through the mux
-  meas tran atp_start find v(atp) at=$&sample_time
-  meas tran atn_start find v(atn) at=$&sample_time
+  meas tran atp_start find v(atp_$level) at=$&sample_time
+  meas tran atn_start find v(atn_$level) at=$&sample_time
   let preset = abs(atp_start - 1.2)
-  if abs(atn_start - 1.2) > preset
+  if abs(atn_start - 1.2) gt preset
     let preset = abs(atn_start - 1.2)
   end
-  if preset > preset_worst
+  if preset gt preset_worst
     let preset_worst = preset
   end
 
   * held errors
-  meas tran sampled find v(vsp,vsn) at=$&sample_time
+  meas tran sampled find vin at=$&sample_time
   let read1 = sample_time + 0.8e-6
   let read2 = sample_time + 3.2e-6
   let read3 = sample_time + 12.8e-6
-  meas tran held1 find v(atp,atn) at=$&read1
-  meas tran held2 find v(atp,atn) at=$&read2
-  meas tran held3 find v(atp,atn) at=$&read3
+  meas tran held1 find vtest at=$&read1
+  meas tran held2 find vtest at=$&read2
+  meas tran held3 find vtest at=$&read3
   let error1 = held1 - sampled
   let error2 = held2 - sampled
   let error3 = held3 - sampled
   echo "$&sampled,1e-7,8e-7,$&error1" >> tand_reads.csv
   echo "$&sampled,1e-7,3.2e-6,$&error2" >> tand_reads.csv
   echo "$&sampled,1e-7,1.28e-5,$&error3" >> tand_reads.csv
-  let run = run + 1
 end
+
 let preset_mv = preset_worst*1e3
 print preset_mv
 .endc

@@ -4,7 +4,7 @@
 *
 * The deck gives the input sources vsp, vsn (before 200 Ohm), the logic sources (clk_s_src,
 * clk_src, rst_n_src, mode_src, start_src, code bits), the SAR controls sar_src, sarb_src,
-* sarrst_src and the model seq_rtl.
+* sare_src, sarrst_src and the model seq_rtl.
 
 .include ../spice/th_top.spice
 .include sarload.inc
@@ -36,11 +36,20 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 + ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
 
 * ----------------------------------------------------------------------------
+* Operating-point start
+* ----------------------------------------------------------------------------
+* In track the boost capacitor's top plate reaches only gates and reverse junctions, so its
+* DC level rests on leakage and Newton fails from a zero start. The nodeset is a start only.
+.nodeset v(xdut.xana.xswp.bt)=3.1 v(xdut.xana.xswn.bt)=3.1 v(xdut.xana.xswp.g)=3.1
++ v(xdut.xana.xswn.g)=3.1
+
+* ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-xload vdda 0 vcm outp outn sar sarb sarrst sarload
+xload vdda 0 vcm outp outn sar sarb sare sarrst sarload
 rsar  sar_src    sar    50
 rsarb sarb_src   sarb   50
+rsare sare_src   sare   50
 rsarr sarrst_src sarrst 50
 
 * Tester: pad, package and tester input, off chip

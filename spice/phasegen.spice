@@ -71,15 +71,15 @@ xmh5   h2      rst_h  h1   vdda sg13_hv_pmos w=6u   l=0.4u
 xmh6   p2_i    p1_d   h2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
-* 0.5u/1u and 1u/1u: slow pair that sets most of each gap
-xmf1   p1_f    p1     vss  vss  sg13_hv_nmos w=0.5u l=1u
-xmf2   p1_f    p1     vdda vdda sg13_hv_pmos w=1u   l=1u
-xmf3   p1_d    p1_f   vss  vss  sg13_hv_nmos w=0.5u l=1u
-xmf4   p1_d    p1_f   vdda vdda sg13_hv_pmos w=1u   l=1u
-xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=1u
-xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=1u
-xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=1u
-xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=1u
+* 0.5u/2u and 1u/2u: slow pair that sets most of each gap, about 3 ns at typ
+xmf1   p1_f    p1     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf2   p1_f    p1     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf3   p1_d    p1_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf4   p1_d    p1_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e

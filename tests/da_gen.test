@@ -21,27 +21,28 @@ proc generate {args} {
 }
 
 test flat-1 {plates on ports take the parent's flat names} -body {
-    set text [generate root:xdut -- $netlist]
-    list [regexp -line {^rda1_1 xdut\.in da1_1 } $text] \
-         [regexp -line {^cda1_1 da1_1 xdut\.xp\.inner } $text]
-} -result {1 1}
+    set text [generate xdut -- $netlist]
+    list [regexp -line {^rda1_1 in da1_1 } $text] \
+         [regexp -line {^cda1_1 da1_1 xdut\.xp\.inner } $text] \
+         [regexp -line {^cda3_1 da3_1 0 } $text]
+} -result {1 1 1}
 
-test count-1 {five branches for each unit} -body {
-    llength [regexp -all -inline -line {^rda} [generate root:xdut -- $netlist]]
-} -result 10
+test count-1 {five branches for each charged unit, none for a shorted dummy} -body {
+    llength [regexp -all -inline -line {^rda} [generate xdut -- $netlist]]
+} -result 15
 
 test value-1 {the branch is 1.76e-3 of the unit and tau sets R} -body {
-    set text [generate root:xdut -- $netlist]
+    set text [generate xdut -- $netlist]
     list [regexp -line {^cda1_1 \S+ \S+ \{1\.76e-3\*\(cap_carea\*100\+1\.6e-15\)\}$} $text] \
          [regexp -line {^rda1_5 \S+ \S+ \{1e-04/\(} $text]
 } -result {1 1}
 
-test missing-1 {an unknown root fails} -body {
-    generate nothing:xdut -- $netlist
-} -returnCodes error -match glob -result {*no .subckt nothing*}
+test missing-1 {an unknown instance fails} -body {
+    generate xnothing -- $netlist
+} -returnCodes error -match glob -result {*no top-level instance xnothing*}
 
 test missing-2 {a missing netlist fails} -body {
-    generate root:xdut -- [file join [temporaryDirectory] no_such.spice]
+    generate xdut -- [file join [temporaryDirectory] no_such.spice]
 } -returnCodes error -match glob -result {*can't open*}
 
 cleanupTests

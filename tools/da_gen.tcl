@@ -3,12 +3,13 @@
 # da_gen.tcl    dielectric-absorption branches across every cap_cmim
 # =============================================================================
 #
-# Usage: tclsh tools/da_gen.tcl OUT.inc ROOT:PREFIX [ROOT:PREFIX ...] -- NETLIST ...
+# Usage: tclsh tools/da_gen.tcl OUT.inc INSTANCE [INSTANCE ...] -- NETLIST ...
 #
 # Writes five series R-C branches (tau 10 ns to 100 us, each C = 1.76e-3 of the unit) across
-# every cap_cmim under each root subcircuit, by the flat node names that ngspice gives the
-# plates when the root is instantiated as PREFIX (xdut, say). The branch capacitance follows
-# the corner's cap_carea, so one file serves every corner.
+# every cap_cmim under each named top-level instance (xdut, say), by the flat node names that
+# ngspice gives the plates. The instances are read from the netlists' top-level lines (the
+# bench's include), so a plate on a port takes the net the port is wired to, down to ground.
+# The branch capacitance follows the corner's cap_carea, so one file serves every corner.
 
 # -----------------------------------------------------------------------------
 # Constants
@@ -39,7 +40,7 @@ proc value_um {text} {
 }
 
 proc read_netlist {path} {
-    global subcircuits ports
+    global subcircuits ports toplevel
     if {[catch {open $path} channel]} {
         fail "can't open $path"
     }
@@ -76,6 +77,14 @@ proc read_netlist {path} {
                 }
             }
             lappend subcircuits($current) [list $first [lrange $nodes 0 end-1] [lindex $nodes end] $params]
+        } elseif {$current eq "" && [string index $first 0] eq "x"} {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] < 0} {
+                    lappend nodes [string tolower $word]
+                }
+            }
+            dict set toplevel $first [list [lrange $nodes 0 end-1] [lindex $nodes end]]
         }
     }
 }
@@ -97,7 +106,10 @@ proc walk {cell prefix netmap} {
             foreach node $nodes {
                 lappend flat [flat_name $node $prefix $netmap]
             }
-            lappend units [list $prefix$name {*}$flat [value_um [dict get $params w]] [value_um [dict get $params l]]]
+            # A dummy with both plates on one net holds no charge and gets no branches.
+            if {[lindex $flat 0] ne [lindex $flat 1]} {
+                lappend units [list $prefix$name {*}$flat [value_um [dict get $params w]] [value_um [dict get $params l]]]
+            }
         } elseif {[info exists subcircuits($model)]} {
             if {[llength $nodes] != [llength $ports($model)]} {
                 fail "$prefix$name has [llength $nodes] nodes, $model has [llength $ports($model)] ports"
@@ -127,8 +139,9 @@ proc flat_name {node prefix netmap} {
 
 set split [lsearch -exact $argv --]
 if {[llength $argv] < 4 || $split < 2} {
-    fail "usage: da_gen.tcl OUT.inc ROOT:PREFIX ... -- NETLIST ..."
+    fail "usage: da_gen.tcl OUT.inc INSTANCE ... -- NETLIST ..."
 }
+set toplevel {}
 set output [lindex $argv 0]
 set roots  [lrange $argv 1 [expr {$split - 1}]]
 foreach path [lrange $argv [expr {$split + 1}] end] {
@@ -137,16 +150,20 @@ foreach path [lrange $argv [expr {$split + 1}] end] {
 
 set units {}
 foreach root $roots {
-    if {![regexp {^(\w+):(\w+)$} $root -> cell instance]} {
-        fail "'$root' is not ROOT:PREFIX"
+    set instance [string tolower $root]
+    if {![dict exists $toplevel $instance]} {
+        fail "no top-level instance $root in the netlists"
     }
-    set cell [string tolower $cell]
+    lassign [dict get $toplevel $instance] nodes cell
     if {![info exists subcircuits($cell)]} {
         fail "no .subckt $cell in the netlists"
     }
+    if {[llength $nodes] != [llength $ports($cell)]} {
+        fail "$instance has [llength $nodes] nodes, $cell has [llength $ports($cell)] ports"
+    }
     set netmap {}
-    foreach port $ports($cell) {
-        dict set netmap $port "$instance.$port"
+    foreach port $ports($cell) node $nodes {
+        dict set netmap $port [flat_name $node "" {}]
     }
     walk $cell "$instance." $netmap
 }

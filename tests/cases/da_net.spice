@@ -14,4 +14,9 @@ xw inner vss cparasitic c=1f
 
 .subckt root vss in out
 xp vss in out pair
+xg out vss unit
+xd vss vss unit
 .ends root
+
+* Top level, as a bench's include writes it
+xdut 0 in out root

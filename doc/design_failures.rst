@@ -1,0 +1,63 @@
+.. ============================================================================
+.. design_failures.rst    design failures met and their fixes
+.. ============================================================================
+
+===========================
+polder-hold design failures
+===========================
+
+1 Failures
+==========
+
+Each failure met while building the circuit is listed below with its cause and fix. Figures
+come from the schematic at the typical corner unless a note says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Sequencer outputs read 0 through the operating point
+     - d_cosim drives every output low until the first event, so an active-high track output
+       started every bench with the switches open and the hold nodes undefined.
+     - The RTL gives track as trk_n, active low, and th_top restores it with a kit inverter.
+       All outputs at 0 is track with no reset, a defined charge state.
+   * - Hold amplifier bias rested at zero current
+     - The NMOS cascode bias (nc) and the PMOS reference (pb) feed each other, so the
+       amplifier had a second, dead operating point after a supply ramp.
+     - Start-up device xmsu lifts nc while ibias sits high with no sink current. The startup
+       bench loads the bias with the real amplifier and fails unless the ramp reaches the
+       conducting operating point, whose current must lie within 7 to 14 uA.
+   * - Whole-circuit operating point failed in every bench of th_top
+     - In track the boost capacitor's top plate reaches only gates and reverse junctions, so
+       its level rests on leakage. ngspice's first plain Newton run ended in NaN, and gmin
+       and source stepping started from there.
+     - The benches give the boost nodes a nodeset, and the sign-off options add noopiter and
+       a 1 TOhm node shunt (3.3 pA at most). No device was changed.
+   * - SAR load shorted its capacitors to its control lines
+     - The load's switch instances had gate and source swapped, so the held output saw the
+       SAR control source and the captured voltage read 0 V.
+     - Terminals put in the kit's order (drain, gate, source, bulk).
+   * - Absorption branches landed on a net that does not exist
+     - The generator named a bottom plate on a port by its hierarchical name (xload.vss),
+       which ngspice creates as a new floating node, so the matrix was singular.
+     - The generator follows every port up to the net the bench wires to it, down to
+       ground, and skips dummies whose plates are shorted.
+   * - Phase gaps too short
+     - The non-overlap feedback inverters (0.5u/1u and 1u/1u) gave gaps of 1.49 ns and
+       1.64 ns, below the 2 ns target of the phase generator.
+     - Their length was doubled to 2 um, which gives 2.46 ns and 2.63 ns
+       (phasegen bench, typ, schematic).
+   * - Control-language comparison written to a file
+     - In a let line, ngspice reads ">" as an output redirect, so the overlap figure of the
+       phasegen bench was never computed.
+     - Every comparison in the benches uses gt and lt.
+   * - Bootstrap gate overstress at an input of vdda (open)
+     - With vin at vdda the boost node reaches about 6.3 V. At turn-off the gate-discharge
+       cascode xmgd1 sees 3.7 V from drain to source, and the gate sees up to 3.36 V
+       against vdda, the boost node and pg (bootswitch bench, typ, schematic).
+     - Not fixed yet. The candidates are a slower gate discharge through xmgd2 and turning
+       xmpg off at turn-off by pulling pg to the boost node. The item stays in
+       signoff/pending.
