@@ -8,6 +8,7 @@ pm loop gain of the hold configuration
 .include ../spice/caparray.spice
 .include ../spice/holdamp.spice
 .include ../spice/cmfb.spice
+.include ../spice/bias.spice
 
 * -----------------------------------------------------------------------------
 * Supplies, reference and bias
@@ -16,7 +17,7 @@ pm loop gain of the hold configuration
 vdd    vdda   0      {vdd}
 vref   vcmsrc 0      1.2
 rcm    vcmsrc vcm    50
-iref   0      ibias  10u
+xbias  vdda   0      ibias  bias
 
 * -----------------------------------------------------------------------------
 * Phases held at their hold levels

@@ -47,18 +47,17 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn)
-tran 2n 68.6u
+tran 2n 68.6u 0 10n
 let vout = v(outp) - v(outn)
 
 * Held samples at 500 ns into holds 5 to 68, written for tools/sfdr.tcl
-let samples = vector(64)
+echo "# held differential output, V" > sfdr_samples.txt
 let k = 0
 while k lt 64
   let tread = (k + 5)*1e-6 + 500e-9
   meas tran held find vout at=$&tread
-  let samples[k] = held
+  echo "$&held" >> sfdr_samples.txt
   let k = k + 1
 end
-wrdata sfdr_samples.txt samples
 .endc
 .end

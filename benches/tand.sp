@@ -18,8 +18,9 @@
 * Supplies and shared logic
 * ----------------------------------------------------------------------------
 * Each level runs on its own copy of the circuit, side by side in one transient, because
-* d_cosim can't restart Icarus for a second run in one ngspice session. The copies share
-* only ideal sources, so neither sees the other.
+* d_cosim can't restart Icarus for a second run in one ngspice session, nor run two. The
+* sequencer of the +FS copy drives the -FS copy's analog part through kit buffers of its own.
+* Otherwise the copies share only ideal sources, so neither sees the other.
 vdda   vdda      0 {vdd}
 vddd   vddd      0 {vddd}
 
@@ -91,15 +92,12 @@ vspneg   vsp_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 0.75)
 vsnneg   vsn_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 1.65)
 rspneg   vsp_neg vinp_neg 200
 rsnneg   vsn_neg vinn_neg 200
-rclksneg clk_s_src clk_s_neg 50
-rclkneg  clk_src   clk_neg   50
-rrstneg  rst_n_src rst_n_neg 50
-rmodeneg mode_src  mode_neg  50
-rstrtneg start_src start_neg 50
+xdrv_trk_neg trk_neg xpos.trk_n vddd 0 sg13g2_inv_2
+xdrv_rst_neg rst_neg xpos.rst_l vddd 0 sg13g2_buf_2
+xdrv_tmx_neg tmx_neg xpos.tmx_l vddd 0 sg13g2_buf_2
 
 xneg vdda 0 vddd vcm_neg vinp_neg vinn_neg outp_neg outn_neg atp_neg atn_neg
-+ clk_s_neg clk_neg rst_n_neg mode_neg start_neg
-+ ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
++ trk_neg rst_neg tmx_neg th_analog
 xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarload
 
 * Tester: pad, package and tester input, off chip
@@ -107,13 +105,18 @@ ctpneg atp_neg 0 10p
 ctnneg atn_neg 0 10p
 
 * Boost capacitors: a start for the operating point only
-.nodeset v(xneg.xana.xswp.bt)=3.1 v(xneg.xana.xswn.bt)=3.1 v(xneg.xana.xswp.g)=3.1
-+ v(xneg.xana.xswn.g)=3.1
+.nodeset v(xneg.xswp.bt)=3.1 v(xneg.xswn.bt)=3.1 v(xneg.xswp.g)=3.1 v(xneg.xswn.g)=3.1
 
 .control
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)
-+ v(xpos.xana.p1) v(xpos.xana.p1e) v(xpos.xana.p2) v(xneg.xana.p1) v(xneg.xana.p1e) v(xneg.xana.p2)
++ v(xpos.xana.p1) v(xpos.xana.p1e) v(xpos.xana.p2) v(xneg.p1) v(xneg.p1e) v(xneg.p2)
 tran 2n 14.3u
+let p1_pos = v(xpos.xana.p1)
+let p1e_pos = v(xpos.xana.p1e)
+let p2_pos = v(xpos.xana.p2)
+let p1_neg = v(xneg.p1)
+let p1e_neg = v(xneg.p1e)
+let p2_neg = v(xneg.p2)
 let half = v(vdda)[0]/2
 echo "level_v,ts_s,th_s,error_v" > tand_reads.csv
 let preset_worst = 0
@@ -123,11 +126,11 @@ foreach level pos neg
   let vtest = v(atp_$level) - v(atn_$level)
 
   * phases of the measurement, after the reset that starts at the operating point
-  meas tran track_start when v(x$level.xana.p1)=$&half rise=1
-  meas tran sample_time when v(x$level.xana.p1e)=$&half fall=1 td=$&track_start
-  meas tran track_end when v(x$level.xana.p1)=$&half fall=1 td=$&track_start
-  meas tran hold_start when v(x$level.xana.p2)=$&half rise=1 td=$&track_start
-  meas tran hold_end when v(x$level.xana.p2)=$&half fall=1 td=$&hold_start
+  meas tran track_start when p1_$level=$&half rise=1
+  meas tran sample_time when p1e_$level=$&half fall=1 td=$&track_start
+  meas tran track_end when p1_$level=$&half fall=1 td=$&track_start
+  meas tran hold_start when p2_$level=$&half rise=1 td=$&track_start
+  meas tran hold_end when p2_$level=$&half fall=1 td=$&hold_start
   let ts_ns = (track_end - track_start)*1e9
   let th_us = (hold_end - hold_start)*1e6
   print ts_ns th_us

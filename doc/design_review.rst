@@ -34,15 +34,17 @@ The table below lists every finding.
        a corner.
      - serious
      - Test-mode benches start from the relaxed state (every absorption branch at 0 V) and use a
-       sequencer build with a 4-cycle reset. Each level is its own run of about 14 us.
-     - tand bench (build/rtl/sequencer_short.vvp); full reset length: logic bench, not yet run
+       sequencer build with a 4-cycle reset. Each level runs on its own copy of the circuit,
+       side by side in one 14.3 us transient, since d_cosim runs one Icarus per ngspice session.
+     - tand bench (build/rtl/sequencer_short.vvp), err_pct 0.27 % at typ; full reset length:
+       logic bench, not yet built
    * - R2
      - The hold configuration has no DC path at the summing or sense nodes, so the phase margin
        bench could solve a railed state.
      - serious
      - Bench-only DC paths open above 1 kHz; the bench prints the operating point's output
        common mode and fails beyond 20 mV.
-     - pm bench, op_cm_mv
+     - pm bench, op_cm_mv (2.9 mV at typ, with the real bias)
    * - R3
      - A +FS hold reached from a discharged state leaves the 10 us and 100 us branches charging,
        0.37 to 0.53 mV of droop.
@@ -73,7 +75,7 @@ The table below lists every finding.
      - A reset of exactly 5000 cycles is a few ns short of 500 us.
      - minor
      - 5010 cycles.
-     - rtl/sequencer.sv parameter; logic bench not yet run
+     - rtl/sequencer.sv parameter; logic bench not yet built
    * - R9
      - Bridges at their defaults pass x through a 1 ns edge, so a flop clocks twice.
      - minor
@@ -84,7 +86,7 @@ The table below lists every finding.
        into Inf.
      - minor
      - The sequencer ignores such a start; the fit rejects ts or th at or below 0.
-     - tests/tandelta.test zero-1; logic bench cases not yet run
+     - tests/tandelta.test zero-1; logic bench cases not yet built
    * - R11
      - An input at vdda per side kicks the hold node below vss and leaves about 2.5 mV of memory.
      - minor
@@ -94,19 +96,24 @@ The table below lists every finding.
      - A bias that never starts passes the start-up row, because the final value it settles to
        is the dead state.
      - serious
-     - The 1 % band is taken around the conducting operating-point current, which must lie in
-       7 to 14 uA; the bench fails otherwise or if the ramp never enters the band.
-     - startup bench
+     - The 1 % band is taken around the conducting operating point at the same corner, whose
+       bias current must lie in 7 to 14 uA. The bench loads the bias with the real hold
+       amplifier, judges the amplifier's own cascode bias too, and fails when the end of the
+       ramp is not within 1 % of the operating point.
+     - startup bench (settle_us and its failure branch), run at typ
    * - S2
      - The SAR samples on the edge that resets the held output, so a late SAR switch captures
        vcm.
      - serious
-     - The SAR must open its sampling switch between 500 and 540 ns into hold. The bench load
-       opens at 520 ns and the function bench checks the captured voltage.
-     - function bench, sar_err_mv
+     - The SAR must open its sampling switch between 500 and 540 ns into hold (README, ports).
+       The bench load samples on its bottom plates, opens at 518 to 520 ns, and the function
+       bench reads its captured voltage.
+     - function bench, sar_err_mv, held to 3.5 mV by the project row sar_capture (0.96 mV at
+       typ)
    * - S3
      - In test mode a SAR following clk_s reconnects a 2 pF capacitor at vcm every microsecond
        during the measured hold.
      - serious
-     - clk_s is held low throughout test mode, so the SAR load stays connected.
-     - tand bench (clk_s low, load connected)
+     - clk_s must be held low throughout test mode (README, ports), so the SAR load stays
+       connected. The tand bench holds clk_s low and keeps its SAR load sampling throughout.
+     - tand bench
