@@ -55,9 +55,11 @@ come from the schematic at the typical corner unless a note says otherwise.
        phasegen bench was never computed.
      - Every comparison in the benches uses gt and lt.
    * - Bootstrap gate overstress at an input of vdda (open)
-     - With vin at vdda the boost node reaches about 6.3 V. At turn-off the gate-discharge
-       cascode xmgd1 sees 3.7 V from drain to source, and the gate sees up to 3.36 V
-       against vdda, the boost node and pg (bootswitch bench, typ, schematic).
-     - Not fixed yet. The candidates are a slower gate discharge through xmgd2 and turning
-       xmpg off at turn-off by pulling pg to the boost node. The item stays in
-       signoff/pending.
+     - With vin at vdda the gate is boosted to about 6.3 V. At turn-off xmgd2 pulls the
+       cascode node below vdda - Vth while the gate is still high, so the cascode xmgd1 sees
+       3.71 V from drain to source for about 1 ns, 0.41 V over vdda. In range (vin up to
+       1.65 V) it sees at most 2.28 V. The gate also rings 57 mV below ground at turn-off
+       (bootswitch bench, typ, schematic).
+     - Not fixed yet, because one cascode can't hold a gate at twice vdda below vdda during
+       its fall. The candidates are a first discharge of the gate towards vin and a smaller
+       boost charge. The item stays in signoff/pending.
