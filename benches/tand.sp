@@ -120,6 +120,7 @@ let p2_neg = v(xneg.p2)
 let half = v(vdda)[0]/2
 echo "level_v,ts_s,th_s,error_v" > tand_reads.csv
 let preset_worst = 0
+let p2_exit_worst = 0
 
 foreach level pos neg
   let vin = v(vsp_$level) - v(vsn_$level)
@@ -134,6 +135,14 @@ foreach level pos neg
   let ts_ns = (track_end - track_start)*1e9
   let th_us = (hold_end - hold_start)*1e6
   print ts_ns th_us
+
+  * hold phase in the last reset cycle, where trk is already high and rst not yet low
+  let p2_abs = abs(p2_$level)
+  let exit_from = track_start - 90e-9
+  meas tran p2_exit max p2_abs from=$&exit_from to=$&track_start
+  if p2_exit gt p2_exit_worst
+    let p2_exit_worst = p2_exit
+  end
 
   * tester pins at the start of hold, preset to vcm through the mux
   meas tran atp_start find v(atp_$level) at=$&sample_time
@@ -163,6 +172,7 @@ foreach level pos neg
 end
 
 let preset_mv = preset_worst*1e3
-print preset_mv
+let p2_exit_mv = p2_exit_worst*1e3
+print preset_mv p2_exit_mv
 .endc
 .end

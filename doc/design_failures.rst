@@ -54,6 +54,18 @@ come from the schematic at the typical corner unless a note says otherwise.
      - In a let line, ngspice reads ">" as an output redirect, so the overlap figure of the
        phasegen bench was never computed.
      - Every comparison in the benches uses gt and lt.
+   * - A hold phase between the test-mode reset and track
+     - The sequencer dropped rst and raised trk on the same clock edge. In phasegen the level
+       shifter's rising output is pulled up by its weak PMOS and lags the falling one, so
+       rst_h fell 1.4 ns before trk_h rose, and p2 (not trk and not rst) reached 3.27 V for
+       about 1 ns before p1 closed. This was seen in a run of phasegen alone driven through
+       the kit's inverter and buffer as in th_top, with trk_n and rst falling together (typ,
+       schematic), and the tand bench with that sequencer gave p2 at 3.31 V in the 90 ns before
+       track (typ, schematic). All plates sat at vcm, so no charge was lost, but the phase
+       order broke.
+     - The sequencer has an ARM state, the last reset cycle, in which trk is already high, so
+       rst falls 100 ns after trk rises. The project row reset_exit holds p2 below 330 mV in
+       the 90 ns before track (tand bench, every corner).
    * - Bootstrap gate overstress at an input of vdda (open)
      - With vin at vdda the gate is boosted to about 6.3 V. At turn-off xmgd2 pulls the
        cascode node below vdda - Vth while the gate is still high, so the cascode xmgd1 sees

@@ -36,7 +36,7 @@ The table below lists every finding.
      - Test-mode benches start from the relaxed state (every absorption branch at 0 V) and use a
        sequencer build with a 4-cycle reset. Each level runs on its own copy of the circuit,
        side by side in one 14.3 us transient, since d_cosim runs one Icarus per ngspice session.
-     - tand bench (build/rtl/sequencer_short.vvp), err_pct 0.27 % at typ; full reset length:
+     - tand bench (build/rtl/sequencer_short.vvp), err_pct 0.134 % at typ; full reset length:
        logic bench, not yet built
    * - R2
      - The hold configuration has no DC path at the summing or sense nodes, so the phase margin

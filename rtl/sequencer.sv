@@ -23,9 +23,13 @@ module sequencer #(
 
     // Each output is a state bit ({counting reset, trk, rst, tmx}), so no decode can glitch a
     // phase on a state change.
+    // ARM is the last reset cycle, with trk already high. rst then falls while trk is high,
+    // so no skew between the two level-shifted edges in phasegen can open a hold phase (p2 is
+    // not trk and not rst) between reset and track.
     typedef enum logic [3:0] {
         IDLE  = 4'b0010,
         RESET = 4'b1010,
+        ARM   = 4'b0110,
         TRACK = 4'b0101,
         HOLD  = 4'b0001
     } state_t;
@@ -48,7 +52,8 @@ module sequencer #(
 
     // measurement state
     // The count is loaded with the phase length less one, so every phase lasts exactly its
-    // number of clk cycles. A start outside IDLE or with codes out of range is ignored.
+    // number of clk cycles; RESET is loaded with two less, since ARM is the last reset cycle
+    // (RESET_CYCLES is at least 2). A start outside IDLE or with codes out of range is ignored.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
@@ -62,17 +67,17 @@ module sequencer #(
                 IDLE: begin
                     if (start_edge && codes_valid) begin
                         state       <= RESET;
-                        count       <= COUNT_BITS'(RESET_CYCLES - 1);
+                        count       <= COUNT_BITS'(RESET_CYCLES - 2);
                         hold_cycles <= th;
                     end
                 end
                 RESET: begin
-                    if (count == 0) begin
-                        state <= TRACK;
-                        count <= COUNT_BITS'(ts) - 1'b1;
-                    end else begin
-                        count <= count - 1'b1;
-                    end
+                    if (count == 0) state <= ARM;
+                    else            count <= count - 1'b1;
+                end
+                ARM: begin
+                    state <= TRACK;
+                    count <= COUNT_BITS'(ts) - 1'b1;
                 end
                 TRACK: begin
                     if (count == 0) begin

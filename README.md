@@ -32,27 +32,46 @@ and testmux. spice/th_analog.spice joins them, and spice/th_top.spice adds the s
 
 ## 2 Results
 
-The table below gives the figures of the rows at the typical corner (tt, 3.3 V, 27 C, vddd
-1.2 V). Every figure comes from the schematic (transistors with estimated wire loads), from the
-named bench run by `signoff sim signoff/polder-hold.toml BENCH --corner typ`. The other four
-corners, the mismatch samples and the extracted layout are not yet run, and signoff/pending
-lists each row that is open.
+The table below gives each row's figure at the typical corner (tt, 3.3 V, 27 C, vddd 1.2 V)
+and its worst value over the corners that the row covers. Every figure comes from the schematic
+(transistors with estimated wire loads and the kit's computed junction areas) and was printed by
+`make test` (signoff run of signoff/polder-hold.toml). No layout is drawn yet, so no figure
+comes from an extracted netlist.
 
-| row          | limit        | figure     | bench    | corner, view     |
-|--------------|--------------|------------|----------|------------------|
-| function_typ | <= 3.5 mV    | 1.19 mV    | function | typ, schematic   |
-| sar_capture  | <= 3.5 mV    | 0.96 mV    | function | typ, schematic   |
-| settle       | <= 0.8 mV    | 0.16 mV    | settle   | typ, schematic   |
-| sfdr         | >= 64 dB     | RESULT_SFDR | sfdr    | typ, schematic   |
-| droop        | <= 0.5 mV    | 0.004 mV   | droop    | typ, schematic, 5 samples (the row is at ff_hot) |
-| tand         | <= 20 %      | RESULT_TAND | tand    | typ, schematic   |
-| pm_diff      | >= 55 deg    | RESULT_PMD | pm       | typ, schematic, 2 pF and 10 pF |
-| pm_cm        | >= 55 deg    | RESULT_PMC | pm       | typ, schematic, 2 pF and 10 pF |
-| startup      | <= 5 us      | RESULT_SU  | startup  | typ, schematic   |
-| power        | <= 2.5 mW    | 0.75 mW    | power    | typ, schematic   |
+| row          | limit       | typ          | worst        | where            | bench    |
+|--------------|-------------|--------------|--------------|------------------|----------|
+| function_typ | <= 3.5 mV   | 1.19 mV      | 1.19 mV      | typ              | function |
+| function     | <= 3.5 mV   | 1.19 mV      | 1.26 mV      | ff_hot           | function |
+| sar_capture  | <= 3.5 mV   | 0.96 mV      | 0.96 mV      | typ              | function |
+| settle       | <= 0.8 mV   | 0.162 mV     | 0.162 mV     | ff_cold          | settle   |
+| sfdr         | >= 64 dB    | 97.1 dB      | 77.4 dB      | typ, mismatch sample 5 of 5 | sfdr |
+| sfdr_typ     | >= 70 dB    | 97.1 dB      | 97.1 dB      | typ (stretch)    | sfdr     |
+| droop        | <= 0.5 mV   | -            | 0.0041 mV    | ff_hot, 5 mismatch samples | droop |
+| tand         | <= 20 %     | 0.134 %      | 0.386 %      | ss_cold          | tand     |
+| tand_hot     | <= 20 %     | -            | 0.296 %      | ff_hot (stretch) | tand     |
+| reset_exit   | <= 330 mV   | 7.5 mV       | 11.2 mV      | ff_hot           | tand     |
+| pm_diff      | >= 55 deg   | 83.4 deg     | 82.6 deg     | ff_cold, 2 pF    | pm       |
+| pm_cm        | >= 55 deg   | 86.0 deg     | 85.8 deg     | ss_cold, 2 pF    | pm       |
+| startup      | <= 5 us     | 0 us         | 0 us         | every corner     | startup  |
+| power        | <= 2.5 mW   | 0.75 mW      | 0.75 mW      | typ              | power    |
 
-The model, the logic bench and the flow are not built yet, so their rows (model, logic,
-flow_slack_slow, flow_slack_fast, flow_violations) are open.
+The bias settles within 1 % before the end of the 10 us supply ramp at every corner, so the
+startup figure is 0. Its current crosses half the operating point 4.3 to 5.6 us into the ramp,
+and the operating-point bias current lies between 7.3 uA (ss_cold) and 13.7 uA (ff_hot). The
+rows model, logic, flow_slack_slow, flow_slack_fast and flow_violations have no bench yet and
+are listed in signoff/pending.
+
+An operating-point dump of the bootswitch shows the kit's sg13_hv subcircuit computing the
+junction areas from w and ng (as = 6.36e-12 m2 for the 24 um, four-finger sampling switch).
+
+The sfdr row spreads from 77.4 to 107.2 dB over the mismatch samples. Its worst spur, 0.12 mV
+on 0.9 V, is of the size that reltol 1e-4 allows on a held value (90 uV), so part of the spread
+may be numerical; no run at a tighter reltol has been made. The rows
+sar_capture and reset_exit are the project's own (signoff/polder-hold.toml): the SAR load's
+captured voltage, and the hold phase p2 just before track after the test-mode reset.
+
+The longest bench is sfdr, at about 680 s of CPU a run (`signoff sim signoff/polder-hold.toml
+sfdr --corner typ`: 4062 s of CPU for the typical run and its five mismatch samples).
 
 ## 3 Ports
 
