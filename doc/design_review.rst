@@ -100,7 +100,7 @@ The table below lists every finding.
        bias current must lie in 7 to 14 uA. The bench loads the bias with the real hold
        amplifier, judges the amplifier's own cascode bias too, and fails when the end of the
        ramp is not within 1 % of the operating point.
-     - startup bench (settle_us and its failure branch), run at typ
+     - startup bench (settle_us and its failure branch), run at every corner by make test
    * - S2
      - The SAR samples on the edge that resets the held output, so a late SAR switch captures
        vcm.
