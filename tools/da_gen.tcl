@@ -66,7 +66,7 @@ proc read_netlist {path} {
             set subcircuits($current) {}
         } elseif {$first eq ".ends"} {
             set current ""
-        } elseif {$current ne "" && [string index $first 0] eq "x"} {
+        } elseif {[string index $first 0] eq "x"} {
             set nodes {}
             set params {}
             foreach word [lrange $words 1 end] {
@@ -76,15 +76,13 @@ proc read_netlist {path} {
                     lappend nodes [string tolower $word]
                 }
             }
-            lappend subcircuits($current) [list $first [lrange $nodes 0 end-1] [lindex $nodes end] $params]
-        } elseif {$current eq "" && [string index $first 0] eq "x"} {
-            set nodes {}
-            foreach word [lrange $words 1 end] {
-                if {[string first = $word] < 0} {
-                    lappend nodes [string tolower $word]
-                }
+            # nodes and model; a line outside any .subckt is one of the bench's own instances
+            set wiring [list [lrange $nodes 0 end-1] [lindex $nodes end]]
+            if {$current ne ""} {
+                lappend subcircuits($current) [list $first {*}$wiring $params]
+            } else {
+                dict set toplevel $first $wiring
             }
-            dict set toplevel $first [list [lrange $nodes 0 end-1] [lindex $nodes end]]
         }
     }
 }
