@@ -21,6 +21,11 @@ module sequencer #(
 
     localparam int COUNT_BITS = $clog2(RESET_CYCLES + 1) > 10 ? $clog2(RESET_CYCLES + 1) : 10;
 
+    // RESET counts RESET_CYCLES - 2 down to 0 before ARM, so a shorter reset would wrap.
+    if (RESET_CYCLES < 2) begin : g_reset_cycles
+        $error("sequencer: RESET_CYCLES must be at least 2");
+    end
+
     // Each output is a state bit ({counting reset, trk, rst, tmx}), so no decode can glitch a
     // phase on a state change.
     // ARM is the last reset cycle, with trk already high. rst then falls while trk is high,
@@ -52,8 +57,8 @@ module sequencer #(
 
     // measurement state
     // The count is loaded with the phase length less one, so every phase lasts exactly its
-    // number of clk cycles; RESET is loaded with two less, since ARM is the last reset cycle
-    // (RESET_CYCLES is at least 2). A start outside IDLE or with codes out of range is ignored.
+    // number of clk cycles; RESET is loaded with two less, since ARM is the last reset cycle.
+    // A start outside IDLE or with codes out of range is ignored.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
