@@ -12,6 +12,8 @@ polder-hold design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases
 by hand against the specification. A second reading of the plan added cases S1 to S3. Each
 finding is listed with its failing case, severity, fix and the test or run that covers it.
+Figures in the failing case are the reviewers' hand calculations, and figures in the last
+column come from the named bench on the schematic.
 "Not yet run" marks a part that is not built yet; such parts are also listed in
 signoff/pending.
 

@@ -56,19 +56,23 @@ comes from an extracted netlist.
 | power        | <= 2.5 mW   | 0.75 mW      | 0.75 mW      | typ              | power    |
 
 The bias settles within 1 % before the end of the 10 us supply ramp at every corner, so the
-startup figure is 0. Its current crosses half the operating point 4.3 to 5.6 us into the ramp,
-and the operating-point bias current lies between 7.3 uA (ss_cold) and 13.7 uA (ff_hot). The
-rows model, logic, flow_slack_slow, flow_slack_fast and flow_violations have no bench yet and
-are listed in signoff/pending.
+startup figure is 0. In the same runs (startup bench, every corner, schematic) its current
+crosses half the operating point 4.3 to 5.6 us into the ramp, and the operating-point bias
+current lies between 7.3 uA (ss_cold) and 13.7 uA (ff_hot). The rows model, logic,
+flow_slack_slow, flow_slack_fast and flow_violations have no bench yet and are listed in
+signoff/pending.
 
-An operating-point dump of the bootswitch shows the kit's sg13_hv subcircuit computing the
-junction areas from w and ng (as = 6.36e-12 m2 for the 24 um, four-finger sampling switch).
+An operating-point dump of the bootswitch alone (ngspice op and show at typ, schematic, in a
+deck that is not committed) shows the kit's sg13_hv subcircuit computing the junction areas
+from w and ng (as = 6.36e-12 m2 for the 24 um, four-finger sampling switch).
 
 The sfdr row spreads from 77.4 to 107.2 dB over the mismatch samples. Its worst spur, 0.12 mV
 on 0.9 V, is of the size that reltol 1e-4 allows on a held value (90 uV), so part of the spread
-may be numerical; no run at a tighter reltol has been made. The rows
-sar_capture and reset_exit are the project's own (signoff/polder-hold.toml): the SAR load's
-captured voltage, and the hold phase p2 just before track after the test-mode reset.
+may be numerical; no run at a tighter reltol has been made. The row runs at typ and its
+mismatch samples only, and the four extreme corners are not run yet (signoff/pending).
+
+The rows sar_capture and reset_exit are the project's own (signoff/polder-hold.toml): the SAR
+load's captured voltage, and the hold phase p2 just before track after the test-mode reset.
 
 The longest bench is sfdr, at about 680 s of CPU a run (`signoff sim signoff/polder-hold.toml
 sfdr --corner typ`: 4062 s of CPU for the typical run and its five mismatch samples).
