@@ -27,18 +27,15 @@ vhi    phi    0      {vdd}
 rp1    p1     0      50
 rp1b   p1b    phi    50
 rp1e   p1e    0      50
-rp1eb  p1eb   phi    50
 rp2    p2     phi    50
 rp2b   p2b    0      50
 rprst  prst   0      50
-rprstb prstb  phi    50
 
 * -----------------------------------------------------------------------------
 * Hold loop with its probes
 * -----------------------------------------------------------------------------
 
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn p1 p1b p1e p1eb p2 p2b prst prstb
-+      caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn p1 p1e p2 p2b prst caparray
 xamp   vdda 0 ibias ginp ginn outp outn gcmc ncmref holdamp
 xcmfb  vdda 0 vcm outp outn fbcmc p1 p1b p2 p2b ncmref cmfb
 cloadp outp   0      {cload}

@@ -52,13 +52,4 @@ xmgd2  x     p1b   vss   vss   sg13_hv_nmos w=1u   l=0.45u
 * 2u/0.4u: holds the cascode node at vdda while on
 xmx    x     p1b   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-
-xcw1   g     vss   cparasitic c=10f
-xcw2   bt    vss   cparasitic c=10f
-xcw3   pg    vss   cparasitic c=10f
-xcw4   x     vss   cparasitic c=10f
-
 .ends bootswitch

@@ -2,8 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn p1 p1b p1e p1eb p2 p2b
-+ prst prstb
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn p1 p1e p2 p2b prst
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -45,8 +44,7 @@ xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
 * -----------------------------------------------------------------------------
 
 * The summing nodes carry NMOS switches alone, with vcm as the far end of
-* each, so an off switch sees about 0 V in hold. p1b, p1eb and prstb stay
-* unused.
+* each, so an off switch sees about 0 V in hold.
 * 10u/0.45u: 230 Ohm at vcm (460 at ss_hot), same charge on both sides
 xmtp   sump   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
 xmtn   sumn   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
@@ -78,16 +76,5 @@ xmztp  sump   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 xmztn  sumn   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 xmzbp  bpp    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 xmzbn  bpn    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
-
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-
-xcwsp  sump   vss    cparasitic c=10f
-xcwsn  sumn   vss    cparasitic c=10f
-xcwbp  bpp    vss    cparasitic c=20f
-xcwbn  bpn    vss    cparasitic c=20f
-xcwop  outp   vss    cparasitic c=30f
-xcwon  outn   vss    cparasitic c=30f
 
 .ends caparray

@@ -22,7 +22,7 @@ xphase vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb phas
 * ----------------------------------------------------------------------------
 xswp   vdda vss vinp bpp p1 p1b bootswitch
 xswn   vdda vss vinn bpn p1 p1b bootswitch
-xarr   vdda vss vcm bpp bpn sump sumn outp outn p1 p1b p1e p1eb p2 p2b prst prstb caparray
+xarr   vdda vss vcm bpp bpn sump sumn outp outn p1 p1e p2 p2b prst caparray
 xamp   vdda vss ibias sump sumn outp outn cmc ncmref holdamp
 xcmfb  vdda vss vcm outp outn cmc p1 p1b p2 p2b ncmref cmfb
 xbias  vdda vss ibias bias
