@@ -4,15 +4,16 @@
 
 CORNER  ?= typ
 CONFIG  := signoff/polder-hold.toml
+CONFIGS := signoff/polder-hold.toml signoff/bootswitch.toml signoff/caparray.toml
 BUILD   := build
 TCLSH   ?= tclsh
 
 LEAVES  := bootswitch phasegen caparray holdamp cmfb bias testmux
 NETLIST := $(foreach cell,$(LEAVES),spice/$(cell).spice) spice/th_analog.spice spice/th_top.spice
 
-.PHONY: all rtl da sim test test-tcl signoff clean
+.PHONY: all rtl da sim test test-tcl signoff configs clean
 
-all: rtl da
+all: rtl da layout
 
 # -----------------------------------------------------------------------------
 # Sequencer RTL for d_cosim
@@ -31,14 +32,65 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # -----------------------------------------------------------------------------
 # Absorption branches
 # -----------------------------------------------------------------------------
-da: benches/da.inc benches/da_tand.inc
+da: benches/da.inc benches/da_tand.inc benches/da_hold.inc
 
-benches/da.inc: tools/da_gen.tcl $(NETLIST) benches/sarload.inc benches/th_bench.inc
+DA_GEN := tools/da_gen.tcl tools/netlist.tcl
+
+benches/da.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/th_bench.inc
 	$(TCLSH) tools/da_gen.tcl $@ xdut xload -- $(NETLIST) benches/sarload.inc benches/th_bench.inc
 
 # The tan d bench runs one copy of the circuit a level.
-benches/da_tand.inc: tools/da_gen.tcl $(NETLIST) benches/sarload.inc benches/tand.sp
+benches/da_tand.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/tand.sp
 	$(TCLSH) tools/da_gen.tcl $@ xpos xloadpos xneg xloadneg -- $(NETLIST) benches/sarload.inc benches/tand.sp
+
+# The hold bench places the blocks at its top level.
+HOLD_NETLIST := $(foreach cell,bootswitch phasegen caparray holdamp cmfb bias,spice/$(cell).spice)
+HOLD_ROOTS   := xphase xswp xswn xarr xamp xcmfb xbias xload
+
+benches/da_hold.inc: $(DA_GEN) $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
+	$(TCLSH) tools/da_gen.tcl $@ $(HOLD_ROOTS) -- $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
+
+# -----------------------------------------------------------------------------
+# Named nets of the drawn leaves
+# -----------------------------------------------------------------------------
+# signoff extract writes each drawn leaf's flat netlist to build/extracted.
+DRAWN := bootswitch caparray
+
+.PHONY: check-nets
+check-nets: da layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(TCLSH) tools/net_check.tcl $(foreach cell,$(DRAWN),$(cell)=$(BUILD)/extracted/$(cell).spice)
+
+# -----------------------------------------------------------------------------
+# Layout of the core leaves
+# -----------------------------------------------------------------------------
+# Magic exits 0 after a script error, so the recipe checks that both cells were written.
+MAGIC      ?= magic
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT     := $(BUILD)/layout/bootswitch.gds $(BUILD)/layout/caparray.gds
+
+.PHONY: layout layout-png
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/core.tcl
+	rm -f $(LAYOUT)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	for gds in $(LAYOUT); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: tools/layout_png.py $(LAYOUT)
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT) $@
+
+# -----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# -----------------------------------------------------------------------------
+CROSSINGS_OUT ?= $(BUILD)/crossings/runs
+
+.PHONY: crossings
+crossings: rtl
+	$(TCLSH) tools/crossings.tcl --out $(CROSSINGS_OUT)
 
 # -----------------------------------------------------------------------------
 # Simulation and tests
@@ -49,18 +101,30 @@ sim: all
 test-tcl:
 	$(TCLSH) tests/all.tcl
 
+# The configurations run side by side, since the two drawn leaves' runs are short and would
+# otherwise wait for the whole circuit's. Each log is printed whole once every run has ended.
 signoff: all
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	mkdir -p $(BUILD)/logs
+	pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
-# Both halves run, so a Tcl failure still leaves the sign-off report.
+# Every part runs, so one failure still leaves the others' reports.
 test:
 	status=0; \
 	$(TCLSH) tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory check-nets || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status
+
+configs:
+	@echo $(CONFIGS)
 
 clean:
 	rm -rf $(BUILD)

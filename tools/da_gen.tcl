@@ -39,53 +39,7 @@ proc value_um {text} {
     return [expr {$number * [dict get $scale [string tolower $unit]]}]
 }
 
-proc read_netlist {path} {
-    global subcircuits ports toplevel
-    if {[catch {open $path} channel]} {
-        fail "can't open $path"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-    set current ""
-    foreach line [split $text "\n"] {
-        regsub {[;$].*} $line "" line
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} {
-            set current [string tolower [lindex $words 1]]
-            set ports($current) {}
-            foreach word [lrange $words 2 end] {
-                if {[string first = $word] < 0} {
-                    lappend ports($current) [string tolower $word]
-                }
-            }
-            set subcircuits($current) {}
-        } elseif {$first eq ".ends"} {
-            set current ""
-        } elseif {[string index $first 0] eq "x"} {
-            set nodes {}
-            set params {}
-            foreach word [lrange $words 1 end] {
-                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    dict set params [string tolower $key] $value
-                } else {
-                    lappend nodes [string tolower $word]
-                }
-            }
-            # nodes and model; a line outside any .subckt is one of the bench's own instances
-            set wiring [list [lrange $nodes 0 end-1] [lindex $nodes end]]
-            if {$current ne ""} {
-                lappend subcircuits($current) [list $first {*}$wiring $params]
-            } else {
-                dict set toplevel $first $wiring
-            }
-        }
-    }
-}
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 # -----------------------------------------------------------------------------
 # Hierarchy walk
@@ -121,16 +75,6 @@ proc walk {cell prefix netmap} {
     }
 }
 
-proc flat_name {node prefix netmap} {
-    if {$node in {0 gnd}} {
-        return 0
-    }
-    if {[dict exists $netmap $node]} {
-        return [dict get $netmap $node]
-    }
-    return "$prefix$node"
-}
-
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -143,7 +87,7 @@ set toplevel {}
 set output [lindex $argv 0]
 set roots  [lrange $argv 1 [expr {$split - 1}]]
 foreach path [lrange $argv [expr {$split + 1}] end] {
-    read_netlist $path
+    set toplevel [dict merge $toplevel [read_netlist $path]]
 }
 
 set units {}

@@ -1,0 +1,15 @@
+* hold: bootswitches into the flip-around, full-scale DC of both polarities
+
+* =============================================================================
+* hold_caparray.sp    hold bench of the caparray configuration
+* =============================================================================
+
+* The configuration supplies caparray, so every other leaf comes from its schematic.
+.param vddd=1.2
+.include ../spice/phasegen.spice
+.include ../spice/bootswitch.spice
+.include ../spice/holdamp.spice
+.include ../spice/cmfb.spice
+.include ../spice/bias.spice
+.include hold.inc
+.end

@@ -1,0 +1,454 @@
+# =============================================================================
+# core.tcl    layout of the bootswitch and caparray leaves
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+file mkdir build/layout
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Centred box of a layer
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Horizontal rail on Metal3, returns its centre
+proc rail {name y x1 x2 {width 0.8}} {
+    set half [expr {$width / 2.0}]
+    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    return $y
+}
+
+# Ring of substrate ties, 0.6 wide, given by its outer edge
+proc ties {x1 y1 x2 y2} {
+    set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
+    lassign $inner u1 v1 u2 v2
+    foreach side [list "$x1 $y1 $x2 $v1" "$x1 $v2 $x2 $y2" "$x1 $y1 $u1 $y2" "$u2 $y1 $x2 $y2"] {
+        lassign $side a b c d
+        rect hvpsd $a $b $c $d
+        rect m1 $a $b $c $d
+        rect hvpsc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+    }
+}
+
+# Via stack from Metal3 up to TopMetal1 (m6) or TopMetal2 (m7) at one point
+proc stack {x y {upto m7}} {
+    pad via3 $x $y 1.2 1.2
+    pad m4 $x $y 1.6 1.6
+    pad via4 $x $y 1.2 1.2
+    pad m5 $x $y 3.0 3.0
+    pad via5 $x $y 1.4 1.4
+    pad m6 $x $y 3.0 3.0
+    if {$upto eq "m7"} {
+        pad via6 $x $y 2.0 2.0
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# Each MOS is the kit generator's own cell, nf fingers of w each. The even
+# contacts (D0, D2, ...) are strapped on Metal2 to the rail at yeven and the odd
+# ones to the rail at yodd, on opposite sides of the device. The gate leaves on
+# the east end (side 1) or, in a mirrored cell, the west end (side -1).
+proc mos {top name kind w l nf x y yeven yodd ygate side {extra {}}} {
+    set cell ${top}_$name
+    load $cell
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::${kind}_defaults] \
+        [dict create w $w l $l nf $nf conn_gates 1 viagate 0] $extra]
+    sg13g2::${kind}_draw $params
+    load $top
+    if {$side > 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um h
+    }
+
+    set pitch [expr {$l + 0.38}]
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$x + $side * ($k - $nf / 2.0) * $pitch}]
+    }
+
+    # Source and drain fingers
+    set top_edge [expr {$y + $w / 2.0 - 0.2}]
+    set bottom_edge [expr {$y - $w / 2.0 + 0.2}]
+    foreach {parity yrail} [list 0 $yeven 1 $yodd] {
+        set xs {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set xc [lindex $contacts $k]
+            lappend xs $xc
+            if {$yrail > $y} {
+                rect m2 [expr {$xc - 0.1}] $bottom_edge [expr {$xc + 0.1}] [expr {$yrail + 0.2}]
+            } else {
+                rect m2 [expr {$xc - 0.1}] [expr {$yrail - 0.2}] [expr {$xc + 0.1}] $top_edge
+            }
+        }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+        rect via2 $xa [expr {$yrail - 0.2}] $xb [expr {$yrail + 0.2}]
+    }
+
+    # Gate
+    set xend [lindex $contacts end]
+    set xg [expr {$xend + $side * 0.6}]
+    if {$ygate < $y} {
+        set ys [expr {$y - $w / 2.0 - 0.22}]
+    } else {
+        set ys [expr {$y + $w / 2.0 + 0.22}]
+    }
+    rect m1 [expr {min($x, $xg)}] [expr {$ys - 0.105}] [expr {max($x, $xg)}] [expr {$ys + 0.105}]
+    pad via1 $xg $ys 0.3 0.3
+    rect m2 [expr {$xg - 0.15}] [expr {min($ys, $ygate) - 0.15}] \
+        [expr {$xg + 0.15}] [expr {max($ys, $ygate) + 0.15}]
+    pad via2 $xg $ygate 0.3 0.4
+    return $contacts
+}
+
+# PMOS in a well ring of its own, tied from the outer corner to the rail at ybody
+proc pmos {top name w l nf x y yeven yodd ygate ybody {side 1}} {
+    mos $top $name sg13_hv_pmos $w $l $nf $x $y $yeven $yodd $ygate $side \
+        {guard 1 set_x_to_guard 1.2 set_y_to_guard 1.0}
+    set xw [expr {$x - $side * ($nf / 2.0 * ($l + 0.38) + 1.35)}]
+    set yw [expr {$y + ($ybody > $y ? 1 : -1) * ($w / 2.0 + 1.37)}]
+    pad via1 $xw $yw 0.3 0.3
+    rect m2 [expr {$xw - 0.15}] [expr {min($yw, $ybody) - 0.2}] [expr {$xw + 0.15}] [expr {max($yw, $ybody) + 0.2}]
+    pad via2 $xw $ybody 0.3 0.4
+}
+
+# Square cap_cmim cell, placed later by its centre
+proc capacitor {top cell size} {
+    load $cell
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create w $size l $size]]
+    load $top
+    return $cell
+}
+
+# =============================================================================
+# caparray
+# =============================================================================
+
+load caparray
+set unit [capacitor caparray caparray_unit 12.85]
+
+# -----------------------------------------------------------------------------
+# Array: 6 x 4 units, 4 x 2 core inside a ring of dummies
+# -----------------------------------------------------------------------------
+
+# Core pattern by row, bottom row first: p for sump/bpp, n for sumn/bpn.
+set pitch 17.0
+set core {{n p p n} {p n n p}}
+proc colx {c} {return [expr {($c - 2.5) * $::pitch}]}
+proc rowy {r} {return [expr {($r + 0.5) * $::pitch}]}
+
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 6} {incr c} {
+        getcell $unit child 0 0 parent [colx $c]um [rowy $r]um
+    }
+}
+
+# Dummy plates joined to each other on Metal5 and TopMetal1, with a TopVia1 in
+# every gap between two dummies.
+set ring {}
+for {set c 0} {$c < 5} {incr c} {lappend ring [list $c 0 [expr {$c + 1}] 0] [list $c 3 [expr {$c + 1}] 3]}
+for {set r 0} {$r < 3} {incr r} {lappend ring [list 0 $r 0 [expr {$r + 1}]] [list 5 $r 5 [expr {$r + 1}]]}
+foreach link $ring {
+    lassign $link c1 r1 c2 r2
+    set xa [colx $c1]
+    set ya [rowy $r1]
+    set xb [colx $c2]
+    set yb [rowy $r2]
+    set xm [expr {($xa + $xb) / 2.0}]
+    set ym [expr {($ya + $yb) / 2.0}]
+    if {$r1 == $r2} {
+        rect m5 [expr {$xa + 6.0}] [expr {$ya - 2.0}] [expr {$xb - 6.0}] [expr {$ya + 2.0}]
+        rect m6 [expr {$xa + 5.5}] [expr {$ya - 2.0}] [expr {$xb - 5.5}] [expr {$ya + 2.0}]
+    } else {
+        rect m5 [expr {$xa - 2.0}] [expr {$ya + 6.0}] [expr {$xa + 2.0}] [expr {$yb - 6.0}]
+        rect m6 [expr {$xa - 2.0}] [expr {$ya + 5.5}] [expr {$xa + 2.0}] [expr {$yb - 5.5}]
+    }
+    pad via5 $xm $ym 1.4 1.4
+}
+
+# -----------------------------------------------------------------------------
+# Plate wiring
+# -----------------------------------------------------------------------------
+
+# Top plates on TopMetal2 straps over the core rows, gathered by a trunk over
+# each dummy column and led north. Bottom plates likewise on Metal4 straps under
+# the core rows, led south. Side p sits on the west, side n on the east.
+foreach side {p n} {
+    if {$side eq "p"} {
+        set trunk 0
+        set offset 3.0
+    } else {
+        set trunk 5
+        set offset -3.0
+    }
+    set xt [colx $trunk]
+    foreach r {1 2} {
+        set y [expr {[rowy $r] + $offset}]
+        set cols {}
+        for {set c 1} {$c <= 4} {incr c} {
+            if {[lindex $core [expr {$r - 1}] [expr {$c - 1}]] eq $side} {lappend cols $c}
+        }
+        set far [expr {$side eq "p" ? [colx [lindex $cols end]] : [colx [lindex $cols 0]]}]
+        rect m7 [expr {min($xt, $far) - 1.5}] [expr {$y - 1.5}] [expr {max($xt, $far) + 1.5}] [expr {$y + 1.5}]
+        rect m4 [expr {min($xt, $far) - 1.0}] [expr {$y - 1.0}] [expr {max($xt, $far) + 1.0}] [expr {$y + 1.0}]
+        foreach c $cols {
+            pad via6 [colx $c] $y 2.0 2.0
+            pad via4 [colx $c] $y 1.2 1.2
+        }
+    }
+    set ytop($side) [expr {[rowy 1] + $offset - 1.5}]
+    set ybottom($side) [expr {[rowy 2] + $offset + 1.0}]
+}
+
+# -----------------------------------------------------------------------------
+# North: top-plate switches and their rails
+# -----------------------------------------------------------------------------
+
+set xedge 56.0
+set yvss_n   [rail vss  70.0 -$xedge $xedge]
+set yprst_n  [rail prst 71.6 -$xedge $xedge]
+set yp1e     [rail p1e  73.2 -$xedge $xedge]
+set yvcm_n   [rail vcm  74.8 -$xedge $xedge]
+set ysum 87.5
+rail sump $ysum -$xedge -1.0 3.0
+rail sumn $ysum 1.0 $xedge 3.0
+set yn 80.6
+
+foreach s {1 -1} {
+    set suffix [expr {$s > 0 ? "p" : "n"}]
+    mos caparray xmt$suffix  sg13_hv_nmos 5 0.45 2 [expr {-$s * 30.0}] $yn $ysum $yvcm_n $yp1e $s
+    mos caparray xmzt$suffix sg13_hv_nmos 4 0.45 1 [expr {-$s * 24.0}] $yn $ysum $yvcm_n $yprst_n $s
+
+    # Tie ring around the pair
+    set xo [expr {-$s * 34.0}]
+    set xi [expr {-$s * 20.8}]
+    ties [expr {min($xo, $xi)}] 76.2 [expr {max($xo, $xi)}] 85.0
+    pad via1 [expr {$xo + $s * 0.3}] 76.5 0.3 0.3
+    rect m2 [expr {$xo + $s * 0.3 - 0.15}] [expr {$yvss_n - 0.2}] [expr {$xo + $s * 0.3 + 0.15}] 76.65
+    pad via2 [expr {$xo + $s * 0.3}] $yvss_n 0.3 0.4
+
+    # Top-plate trunk down to the rail
+    set xt [colx [expr {$s > 0 ? 0 : 5}]]
+    rect m7 [expr {$xt - 1.5}] $ytop($suffix) [expr {$xt + 1.5}] [expr {$ysum + 1.5}]
+    stack $xt $ysum
+}
+
+# -----------------------------------------------------------------------------
+# South: bottom-plate, flip and output switches and their rails
+# -----------------------------------------------------------------------------
+
+set ybp      -1.0
+rail bpp $ybp -$xedge -1.0 3.0
+rail bpn $ybp 1.0 $xedge 3.0
+set yout_hi  -3.7
+set yout_lo  -19.5
+set yvcm_s   [rail vcm  -21.1 -$xedge $xedge]
+set yp2      [rail p2   -22.7 -$xedge $xedge]
+set yp2b     [rail p2b  -24.3 -$xedge $xedge]
+set yp1      [rail p1   -25.9 -$xedge $xedge]
+set yprst_s  [rail prst -27.5 -$xedge $xedge]
+set yvdda    [rail vdda -29.1 -$xedge $xedge]
+set yvss_s   [rail vss  -30.7 -$xedge $xedge]
+set ys -11.5
+
+foreach s {1 -1} {
+    set suffix [expr {$s > 0 ? "p" : "n"}]
+    set out [expr {$s > 0 ? "outp" : "outn"}]
+    rail $out $yout_hi [expr {$s > 0 ? -$xedge : 1.0}] [expr {$s > 0 ? -1.0 : $xedge}]
+    rail $out $yout_lo [expr {$s > 0 ? -$xedge : 1.0}] [expr {$s > 0 ? -1.0 : $xedge}]
+
+    set flipn [expr {$s > 0 ? "xmfpn" : "xmfnn"}]
+    set flipp [expr {$s > 0 ? "xmfpp" : "xmfnp"}]
+    pmos caparray $flipp 10 0.4 4 [expr {-$s * 46.0}] $ys $ybp $yout_lo $yp2b $yvdda $s
+    mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 36.0}] $ys $ybp $yout_lo $yp2 $s
+    mos caparray xmzb$suffix sg13_hv_nmos 4 0.45 1 [expr {-$s * 31.0}] $ys $ybp $yvcm_s $yprst_s $s
+    mos caparray xmr$suffix sg13_hv_nmos 5 0.45 6 [expr {-$s * 22.0}] $ys $yout_hi $yvcm_s $yp1 $s
+
+    # Tie ring around the NMOS
+    set xo [expr {-$s * 39.0}]
+    set xi [expr {-$s * 17.0}]
+    ties [expr {min($xo, $xi)}] -18.4 [expr {max($xo, $xi)}] -4.6
+    pad via1 [expr {$xo + $s * 0.3}] -18.1 0.3 0.3
+    rect m2 [expr {$xo + $s * 0.3 - 0.15}] [expr {$yvss_s - 0.2}] [expr {$xo + $s * 0.3 + 0.15}] -17.95
+    pad via2 [expr {$xo + $s * 0.3}] $yvss_s 0.3 0.4
+
+    # Both output rails joined beside the ring
+    set xj [expr {-$s * 15.0}]
+    rect m2 [expr {$xj - 0.2}] [expr {$yout_lo - 0.2}] [expr {$xj + 0.2}] [expr {$yout_hi + 0.2}]
+    pad via2 $xj $yout_hi 0.4 0.4
+    pad via2 $xj $yout_lo 0.4 0.4
+
+    # Bottom-plate trunk down to the rail
+    set xt [colx [expr {$s > 0 ? 0 : 5}]]
+    rect m4 [expr {$xt - 1.0}] [expr {$ybp - 1.0}] [expr {$xt + 1.0}] $ybottom($suffix)
+    pad via3 $xt $ybp 1.2 1.2
+}
+
+# -----------------------------------------------------------------------------
+# North to south: vcm and prst on Metal4 beside the array, vss through the dummies
+# -----------------------------------------------------------------------------
+
+foreach s {1 -1} {
+    foreach {net x yn_rail ys_rail} [list vcm 53.0 $yvcm_n $yvcm_s prst 54.6 $yprst_n $yprst_s] {
+        set xv [expr {-$s * $x}]
+        rect m4 [expr {$xv - 0.4}] [expr {$ys_rail - 0.4}] [expr {$xv + 0.4}] [expr {$yn_rail + 0.4}]
+        pad via3 $xv $yn_rail 0.6 0.6
+        pad via3 $xv $ys_rail 0.6 0.6
+    }
+}
+foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss_n \
+                           [expr {$yvss_s - 0.6}] [expr {[rowy 0] - 2.0}] $yvss_s] {
+    rect m5 -0.8 $y1 0.8 $y2
+    pad via4 0 $yrail 1.2 1.2
+    pad m4 0 $yrail 1.6 1.6
+    pad via3 0 $yrail 1.2 1.2
+}
+
+# -----------------------------------------------------------------------------
+# Ports
+# -----------------------------------------------------------------------------
+
+foreach {name y} [list vss $yvss_n prst $yprst_n p1e $yp1e vcm $yvcm_n \
+                      vcm $yvcm_s p2 $yp2 p2b $yp2b p1 $yp1 vdda $yvdda] {
+    pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
+}
+pin sump m3 -$xedge [expr {$ysum - 1.5}] [expr {-$xedge + 1.0}] [expr {$ysum + 1.5}]
+pin sumn m3 [expr {$xedge - 1.0}] [expr {$ysum - 1.5}] $xedge [expr {$ysum + 1.5}]
+pin bpp m3 -$xedge [expr {$ybp - 1.5}] [expr {-$xedge + 1.0}] [expr {$ybp + 1.5}]
+pin bpn m3 [expr {$xedge - 1.0}] [expr {$ybp - 1.5}] $xedge [expr {$ybp + 1.5}]
+pin outp m3 -$xedge [expr {$yout_lo - 0.4}] [expr {-$xedge + 1.0}] [expr {$yout_lo + 0.4}]
+pin outn m3 [expr {$xedge - 1.0}] [expr {$yout_lo - 0.4}] $xedge [expr {$yout_lo + 0.4}]
+
+gds write build/layout/caparray.gds
+
+# =============================================================================
+# bootswitch
+# =============================================================================
+
+load bootswitch
+
+# -----------------------------------------------------------------------------
+# Rails: source and drain nets above and below the device row
+# -----------------------------------------------------------------------------
+
+# The nets form an odd loop of source-drain pairs, so vss has a rail on both
+# sides, joined through the tie ring.
+set rails [dict create \
+    vin      6.0   vss     7.6   pg    9.2   bt    10.8  x    12.4  p1  14.0  p1b 15.6 \
+    vout    -6.0   bb     -7.6   vdda -9.2   g    -10.8  vss_low -12.4]
+
+# -----------------------------------------------------------------------------
+# Devices in one row, NMOS west inside one tie ring, PMOS east in wells of their own
+# -----------------------------------------------------------------------------
+
+#        name   w    l    nf  even  odd      gate
+set nmos {
+         xms    6    0.45 4   vin   vout     g
+         xmb    4    0.45 2   vin   bb       g
+         xmbb   4    0.45 2   vss   bb       p1b
+         xmn1   1    0.45 1   pg    bb       g
+         xmn2   0.5  2    1   pg    bb       p1
+         xmgd1  4    0.45 1   x     g        vdda
+         xmgc   2    0.45 1   x     vdda     g
+         xmgd2  1    0.45 1   x     vss_low  p1b
+}
+#        name   w    l    nf  even  odd      gate  body
+set pmos {
+         xmc    2    0.4  1   bt    vdda     g     bt
+         xmpg   4    0.4  2   bt    g        pg    bt
+         xmp2   2    0.4  1   pg    vdda     p1    vdda
+         xmx    2    0.4  1   x     vdda     p1b   vdda
+}
+
+set cursor 0.0
+foreach {name w l nf even odd gate} $nmos {
+    set half [expr {$nf / 2.0 * ($l + 0.38)}]
+    set x [expr {$cursor + $half + 0.15}]
+    mos bootswitch $name sg13_hv_nmos $w $l $nf $x 0 \
+        [dict get $rails $even] [dict get $rails $odd] [dict get $rails $gate] 1
+    set cursor [expr {$x + $half + 0.75 + 1.2}]
+}
+set xring [expr {$cursor + 0.2}]
+ties -1.4 -4.8 $xring 4.8
+foreach {yc rail} {4.5 vss -4.5 vss_low} {
+    set yr [dict get $rails $rail]
+    pad via1 -1.1 $yc 0.3 0.3
+    rect m2 -1.25 [expr {min($yc, $yr) - 0.2}] -0.95 [expr {max($yc, $yr) + 0.2}]
+    pad via2 -1.1 $yr 0.3 0.4
+}
+
+set cursor [expr {$xring + 1.5}]
+foreach {name w l nf even odd gate body} $pmos {
+    set half [expr {$nf / 2.0 * ($l + 0.38) + 1.35 + 0.15 + 0.62}]
+    set x [expr {$cursor + $half}]
+    pmos bootswitch $name $w $l $nf $x 0 [dict get $rails $even] [dict get $rails $odd] \
+        [dict get $rails $gate] [dict get $rails $body]
+    set cursor [expr {$x + $half + 2.0}]
+}
+
+set xwest -4.0
+set xeast [expr {$cursor + 2.0}]
+dict for {name y} $rails {
+    rail $name $y $xwest $xeast
+}
+
+# -----------------------------------------------------------------------------
+# Boost capacitor east of the row
+# -----------------------------------------------------------------------------
+
+# Top plate (bt) on TopMetal1 and bottom plate (bb) on Metal5, each led west to
+# its rail end.
+set xstack [expr {$xeast - 1.5}]
+set xcap [expr {$xeast + 1.5 + 14.6}]
+set ycap 1.6
+getcell [capacitor bootswitch bootswitch_xcb 28] child 0 0 parent ${xcap}um ${ycap}um
+
+set ybt [dict get $rails bt]
+stack $xstack $ybt m6
+rect m6 [expr {$xstack - 1.5}] [expr {$ybt - 1.5}] [expr {$xcap - 12.0}] [expr {$ybt + 1.5}]
+
+set ybb [dict get $rails bb]
+rect m5 [expr {$xstack - 1.0}] [expr {$ybb - 1.0}] [expr {$xcap - 13.0}] [expr {$ybb + 1.0}]
+pad via4 $xstack $ybb 1.2 1.2
+pad m4 $xstack $ybb 1.6 1.6
+pad via3 $xstack $ybb 1.2 1.2
+
+# -----------------------------------------------------------------------------
+# Ports and named inner nets
+# -----------------------------------------------------------------------------
+
+foreach name {vdda vss vin vout p1 p1b} {
+    set y [dict get $rails $name]
+    pin $name m3 $xwest [expr {$y - 0.4}] [expr {$xwest + 1.0}] [expr {$y + 0.4}]
+}
+foreach name {g bt bb pg x} {
+    set y [dict get $rails $name]
+    box values ${xwest}um [expr {$y - 0.4}]um [expr {$xwest + 1.0}]um [expr {$y + 0.4}]um
+    label $name c m3
+}
+
+gds write build/layout/bootswitch.gds
+
+quit -noprompt
