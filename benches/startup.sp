@@ -50,9 +50,11 @@ let ncop = v(xamp.nc)
 let iddop = -i(vsup)
 let ibias_ua = iop*1e6
 let idd_op_ua = iddop*1e6
-* Window around the 10 uA design value, which rejects a dead or runaway core
-let iop_lo = 7e-6
-let iop_hi = 14e-6
+* The window spans the corners, 7.29 uA (ss_cold) to 13.66 uA (ff_hot), widened at each end by
+* six mismatch sigmas (1 %, the 95 % upper bound from five samples at typ), so a bias that
+* starts is never judged dead. A dead core draws a few nA, far below the window.
+let iop_lo = 6.8e-6
+let iop_hi = 14.5e-6
 set iopval = "$&iop"
 set ncval = "$&ncop"
 print ibias_ua idd_op_ua

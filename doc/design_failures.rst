@@ -66,12 +66,33 @@ come from the schematic at the typical corner unless a note says otherwise.
      - The sequencer has an ARM state, the last reset cycle, in which trk is already high, so
        rst falls 100 ns after trk rises. The project row reset_exit holds p2 below 330 mV in
        the 90 ns before track (tand bench, every corner).
-   * - Bootstrap gate overstress at an input of vdda (open)
+   * - Bootstrap gate overstress at an input of vdda
      - With vin at vdda the gate is boosted to about 6.3 V. At turn-off xmgd2 pulls the
-       cascode node below vdda - Vth while the gate is still high, so the cascode xmgd1 sees
-       3.71 V from drain to source for about 1 ns, 0.41 V over vdda. In range (vin up to
-       1.65 V) it sees at most 2.28 V. The gate also rings 57 mV below ground at turn-off
-       (bootswitch bench, typ, schematic).
-     - Not fixed yet, because one cascode can't hold a gate at twice vdda below vdda during
-       its fall. The candidates are a first discharge of the gate towards vin and a smaller
-       boost charge. The item stays in signoff/pending.
+       cascode node below vdda - Vth while the gate is still high, so the cascode xmgd1 saw
+       3.71 V from drain to source for about 1 ns, 0.41 V over vdda (bootswitch bench, typ,
+       schematic). The bench's worst pair of any device was 3.82 V at typ and 3.91 V at
+       ff_cold.
+     - A follower xmgc (drain vdda, gate g, source x, 2u/0.45u) holds the cascode node at the
+       lower of vdda and g - Vth, so the gate first falls with the boost capacitor's bottom
+       plate and the cascode finishes the discharge. xmgd1 now sees at most 3.28 V at ff_cold
+       (3.6 V supply). The worst pair still exceeds vdda by 47 to 77 mV during the bench's
+       1 ns input and clock edges, which doubling xmgd2 and xmgc moved by 31 mV only, so that
+       remainder stays in signoff/pending.
+   * - Node shunt distorted the slowest absorption branch
+     - The 1 TOhm shunt that ngspice puts on every node sits beside the 230 GOhm resistor of
+       the 100 us branch of a 250 fF unit. It pulled the branch's middle node 18 % toward
+       ground at the operating point and cut the time constant to about 81 us.
+     - The shunt is 100 TOhm (0.2 % on that branch). At 1 POhm the tan d bench's operating
+       point failed. The tan d figure at typ moved from 0.13 % to 0.91 % (tand bench,
+       extracted core), the value of the branches as specified.
+   * - Magic reported success after a script error
+     - Magic in batch stops at a Tcl error but still exits with 0, so make would have kept an
+       old GDS as a pass.
+     - The layout rule deletes both GDS files first, feeds Magic's input from /dev/null and
+       fails when either file is missing.
+   * - Gate tap of a single-finger device ended short
+     - The kit's MOS generator drops the joined-gate strip when nf is 1, so for xmn2 (l = 2 um)
+       the poly contact's metal ends short of the last diffusion contact and a gate tap
+       started there would have been open. This was found in the drawing before any check
+       ran.
+     - The gate tap starts at the device centre.

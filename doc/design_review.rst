@@ -10,10 +10,15 @@ polder-hold design review
 =======
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases
-by hand against the specification. A second reading of the plan added cases S1 to S3. Each
-finding is listed with its failing case, severity, fix and the test or run that covers it.
-Figures in the failing case are the reviewers' hand calculations, and figures in the last
-column come from the named bench on the schematic.
+by hand against the specification. A second reading of the plan added cases S1 to S3. The whole
+circuit, its benches and its waveforms were then read at the typical corner, which gave V1 to V6,
+and the layout step was read against the netlists and the kit's Magic generators before it was
+drawn, which gave V7 to V11. Each finding is listed with its failing case, severity, fix and the
+test or run that covers it.
+Figures in the failing cases of R1 to S3 are the reviewers' hand calculations, those of V1 to
+V11 come from the runs named there, and figures in the last column come from the named bench.
+"Extracted" marks a run with bootswitch and caparray extracted from their layout and the other
+blocks as schematics.
 "Not yet run" marks a part that is not built yet; such parts are also listed in
 signoff/pending.
 
@@ -93,7 +98,7 @@ The table below lists every finding.
      - An input at vdda per side kicks the hold node below vss and leaves about 2.5 mV of memory.
      - minor
      - Ports table states the survival rule.
-     - overrange run outside CI, not yet run
+     - overrange bench, project row overrange_recovery at every corner (@@OVR@@)
    * - S1
      - A bias that never starts passes the start-up row, because the final value it settles to
        is the dead state.
@@ -119,3 +124,86 @@ The table below lists every finding.
      - clk_s must be held low throughout test mode (README, ports), so the SAR load stays
        connected. The tand bench holds clk_s low and keeps its SAR load sampling throughout.
      - tand bench
+   * - V1
+     - The hold bench stood in transmission gates for the bootswitches, an ideal 10 uA source
+       for the bias and ideal pulses for the phases, so it judged neither switch nor bias.
+     - serious
+     - The hold bench drives the real bootswitches, phasegen from a 1.2 V bench clock and the
+       real bias into caparray, holdamp and cmfb in flip-around, with the SAR load, and reads
+       full-scale DC of both polarities 500 ns into hold. Two short decks around one shared
+       include serve the two analog configurations.
+     - hold bench, row hold_error of signoff/bootswitch.toml and signoff/caparray.toml at every
+       corner (0.88 to 0.97 mV on the extracted leaf)
+   * - V2
+     - With an input at vdda the bootswitch's gate-discharge cascode xmgd1 saw 3.71 V drain to
+       source for about 1 ns at turn-off, 0.41 V over vdda (bootswitch bench, typ, schematic).
+     - minor
+     - @@V2FIX@@
+     - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (@@V2FIG@@)
+   * - V3
+     - SFDR fell from 97.1 dB at typ to 77.4 dB in the worst of five mismatch samples at reltol
+       1e-4. With reltol 1e-5 the same seeds gave 98.8 dB at typ and 99.4 to 107.0 dB over the
+       samples (schematic), so the 77.4 dB was the solver's, and the CI figure has a numerical
+       floor near 77 dB.
+     - minor
+     - CI keeps reltol 1e-4, since reltol 1e-5 doubles the CPU time. The floor is stated here
+       and in the README, and the worst corner was rerun once at reltol 1e-5 on the extracted
+       core.
+     - sfdr bench at ff_hot, extracted: @@V3FIG@@
+   * - V4
+     - The start-up bench's window for the conducting state (7 to 14 uA) sat 4 % under the bias
+       current at ss_cold (7.29 uA), so one mismatch draw or the extracted view could fail a
+       bias that starts.
+     - minor
+     - The window spans the corners' spread widened by six mismatch sigmas, 6.8 to 14.5 uA,
+       far above the dead core's few nA.
+     - startup bench at every corner; the planted fault bias_no_startup (start-up device left
+       out) fails the startup row
+   * - V5
+     - The overrange memory run (R11) and the crossings of the ranges had not been run.
+     - minor
+     - The overrange bench is a project row. make crossings runs each block's shortest bench at
+       the four crossings and writes doc/corners.rst.
+     - overrange bench (row overrange_recovery); make crossings (@@V5FIG@@)
+   * - V6
+     - The extreme corners of sfdr had not been run. Run once at review on the schematic without
+       mismatch: 106.9 dB at ss_cold, 105.8 dB at ss_hot and ff_cold, 99.6 dB at ff_hot.
+     - serious
+     - The sfdr row runs at every corner in CI, and sfdr_mismatch at typ over five samples.
+     - sfdr bench at every corner and five samples, extracted (README, section 2)
+   * - V7
+     - The branch files and nodesets name hierarchical nodes that were never checked, ngspice
+       takes an unknown name as a new node, and the hold bench's blocks sit at its top level,
+       where the whole-circuit branch file does not fit.
+     - serious
+     - The hold bench has its own branch file from tools/da_gen.tcl. Every net that a branch
+       file or nodeset names inside a drawn leaf is labelled in its top cell, and
+       tools/net_check.tcl fails when such a name is missing from the extracted netlist.
+     - make check-nets in make test (@@V7FIG@@); tests/net_check.test
+   * - V8
+     - The analog configurations would run the hold bench under ngspice's default options,
+       without the settings and nodesets that the whole circuit needs.
+     - serious
+     - signoff/spice.toml holds the options and is included by all three configurations. The
+       hold bench carries its own nodesets.
+     - hold bench at ss_cold in each analog configuration, extracted (0.886 mV bootswitch,
+       0.884 mV caparray)
+   * - V9
+     - The schematics give w as the total width split by ng, while the kit's Magic generator
+       draws nf fingers each w wide and ignores ng.
+     - serious
+     - layout/core.tcl draws every MOS as nf = ng fingers of w/ng.
+     - lvs of both analog configurations; finger counts in the extracted netlists equal ng
+   * - V10
+     - A drawn mirrored pair would fail LVS against the one-switch bootswitch, and caparray's
+       ports p1b, p1eb and prstb connected to nothing, so the cell could not be extracted.
+     - serious
+     - bootswitch is drawn as one switch, and the three ports left caparray before it was drawn.
+     - lvs and pex of both analog configurations
+   * - V11
+     - Ten sfdr runs of about 680 s CPU take two waves on 8 cores before extraction adds devices,
+       and the configurations ran one after another.
+     - serious
+     - The configurations run side by side. One extracted sfdr run takes 791 s of CPU and one
+       tand run 111 s (typ), and CI's wall and CPU time are recorded in the README.
+     - README, section 2 (@@V11FIG@@)

@@ -52,4 +52,10 @@ xmgd2  x     p1b   vss   vss   sg13_hv_nmos w=1u   l=0.45u
 * 2u/0.4u: holds the cascode node at vdda while on
 xmx    x     p1b   vdda  vdda  sg13_hv_pmos w=2u   l=0.4u
 
+* At turn-off the gate still sits at vin + vdda. The follower keeps the cascode node within
+* a threshold of the gate until the gate has come down with the boost capacitor, so xmgd1
+* never sees more than vdda with vin at vdda.
+* 2u/0.45u: twice xmgd2, so the follower holds x while xmgd2 pulls on it
+xmgc   vdda  g     x     vss   sg13_hv_nmos w=2u   l=0.45u
+
 .ends bootswitch
