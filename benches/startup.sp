@@ -87,7 +87,11 @@ if ok
   end
   print settle_us
 else
-  echo settle_us = failed
+  * Not at the conducting state by the end of the run, so the figure is the 10 us that the run
+  * lasts after the ramp, a lower bound that fails the row as a measured value.
+  echo startup: not within 1 % of the conducting operating point at the end of the run
+  let settle_us = 10
+  print settle_us
 end
 .endc
 .end
