@@ -1,3 +1,5 @@
+.. Written by tools/crossings.tcl (make crossings); do not edit.
+
 polder-hold corner crossings
 ============================
 

@@ -98,7 +98,8 @@ The table below lists every finding.
      - An input at vdda per side kicks the hold node below vss and leaves about 2.5 mV of memory.
      - minor
      - Ports table states the survival rule.
-     - overrange bench, project row overrange_recovery at every corner (@@OVR@@)
+     - overrange bench, project row overrange_recovery at every corner (1.68 to 1.90 mV,
+       extracted core)
    * - S1
      - A bias that never starts passes the start-up row, because the final value it settles to
        is the dead state.
@@ -133,13 +134,17 @@ The table below lists every finding.
        full-scale DC of both polarities 500 ns into hold. Two short decks around one shared
        include serve the two analog configurations.
      - hold bench, row hold_error of signoff/bootswitch.toml and signoff/caparray.toml at every
-       corner (0.88 to 0.97 mV on the extracted leaf)
+       corner (0.88 to 0.98 mV on the extracted leaf)
    * - V2
      - With an input at vdda the bootswitch's gate-discharge cascode xmgd1 saw 3.71 V drain to
        source for about 1 ns at turn-off, 0.41 V over vdda (bootswitch bench, typ, schematic).
      - minor
-     - @@V2FIX@@
-     - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (@@V2FIG@@)
+     - A follower xmgc holds the cascode node at the lower of vdda and g - Vth while the gate
+       falls, so xmgd1 sees at most 3.28 V at ff_cold (3.6 V supply). The bench's worst device
+       pair still exceeds vdda by 47 to 77 mV on its 1 ns input and clock edges, which stays in
+       signoff/pending.
+     - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (3.91 V before and 3.66 V after at
+       ff_cold, 3.08 V after at ss_hot, extracted)
    * - V3
      - SFDR fell from 97.1 dB at typ to 77.4 dB in the worst of five mismatch samples at reltol
        1e-4. With reltol 1e-5 the same seeds gave 98.8 dB at typ and 99.4 to 107.0 dB over the
@@ -149,7 +154,8 @@ The table below lists every finding.
      - CI keeps reltol 1e-4, since reltol 1e-5 doubles the CPU time. The floor is stated here
        and in the README, and the worst corner was rerun once at reltol 1e-5 on the extracted
        core.
-     - sfdr bench at ff_hot, extracted: @@V3FIG@@
+     - sfdr bench at ff_hot, extracted: 99.2 dB at reltol 1e-5, equal to the CI figure of
+       99.2 dB at reltol 1e-4
    * - V4
      - The start-up bench's window for the conducting state (7 to 14 uA) sat 4 % under the bias
        current at ss_cold (7.29 uA), so one mismatch draw or the extracted view could fail a
@@ -164,7 +170,9 @@ The table below lists every finding.
      - minor
      - The overrange bench is a project row. make crossings runs each block's shortest bench at
        the four crossings and writes doc/corners.rst.
-     - overrange bench (row overrange_recovery); make crossings (@@V5FIG@@)
+     - overrange bench, row overrange_recovery (1.68 to 1.90 mV, extracted core); make
+       crossings, in which every row holds at the four crossings and the bootswitch misses its
+       vmax_dev_v target as in V2 (doc/corners.rst, schematic)
    * - V6
      - The extreme corners of sfdr had not been run. Run once at review on the schematic without
        mismatch: 106.9 dB at ss_cold, 105.8 dB at ss_hot and ff_cold, 99.6 dB at ff_hot.
@@ -179,7 +187,8 @@ The table below lists every finding.
      - The hold bench has its own branch file from tools/da_gen.tcl. Every net that a branch
        file or nodeset names inside a drawn leaf is labelled in its top cell, and
        tools/net_check.tcl fails when such a name is missing from the extracted netlist.
-     - make check-nets in make test (@@V7FIG@@); tests/net_check.test
+     - make check-nets in make test (76 names, 32 inside drawn leaves, none missing);
+       tests/net_check.test
    * - V8
      - The analog configurations would run the hold bench under ngspice's default options,
        without the settings and nodesets that the whole circuit needs.
@@ -206,4 +215,4 @@ The table below lists every finding.
      - serious
      - The configurations run side by side. One extracted sfdr run takes 791 s of CPU and one
        tand run 111 s (typ), and CI's wall and CPU time are recorded in the README.
-     - README, section 2 (@@V11FIG@@)
+     - README, section 2 (27 min 48 s of wall time and 9762 s of user CPU on 8 cores)

@@ -347,6 +347,8 @@ set result_rows [list [concat bench figure $corner_names limit]]
 foreach cells $lines { lappend result_rows $cells }
 
 set text {}
+lappend text ".. Written by tools/crossings.tcl (make crossings); do not edit."
+lappend text ""
 lappend text [heading "polder-hold corner crossings" =]
 lappend text ""
 lappend text [heading "1 Crossings" -]

@@ -28,54 +28,67 @@ The signal path and the phase generation are shown below.
 
 Each block is one subcircuit under spice/: bootswitch, phasegen, caparray, holdamp, cmfb, bias
 and testmux. spice/th_analog.spice joins them, and spice/th_top.spice adds the sequencer
-(rtl/sequencer.sv), which runs under ngspice's d_cosim with Icarus Verilog.
+(rtl/sequencer.sv), which runs under ngspice's d_cosim with Icarus Verilog. The core, one
+bootswitch and the caparray, is drawn (section 4) and simulated from its extracted layout.
 
 ## 2 Results
 
-The table below gives each row's figure at the typical corner (tt, 3.3 V, 27 C, vddd 1.2 V)
-and its worst value over the corners that the row covers. Every figure comes from the schematic
-(transistors with estimated wire loads and the kit's computed junction areas) and was printed by
-`make test` (signoff run of signoff/polder-hold.toml). No layout is drawn yet, so no figure
-comes from an extracted netlist.
+The table below gives each row's figure. The schematic column is the typical corner (tt, 3.3 V,
+27 C, vddd 1.2 V) with every block as its schematic (`signoff sim signoff/polder-hold.toml
+BENCHES --corner typ --schematic --samples 0`). The two extracted columns come from `make test`
+in a fresh clone (signoff run of the three configurations), with bootswitch and caparray
+extracted from their layout (capacitance only) and the other blocks as schematics. The worst
+column covers every corner that the row names, and its mismatch samples where it has them.
+Note that the drawn blocks' schematics carry no estimated wire loads.
 
-| row          | limit       | typ          | worst        | where            | bench    |
-|--------------|-------------|--------------|--------------|------------------|----------|
-| function_typ | <= 3.5 mV   | 1.19 mV      | 1.19 mV      | typ              | function |
-| function     | <= 3.5 mV   | 1.19 mV      | 1.26 mV      | ff_hot           | function |
-| sar_capture  | <= 3.5 mV   | 0.96 mV      | 0.96 mV      | typ              | function |
-| settle       | <= 0.8 mV   | 0.162 mV     | 0.162 mV     | ff_cold          | settle   |
-| sfdr         | >= 64 dB    | 97.1 dB      | 77.4 dB      | typ, mismatch sample 5 of 5 | sfdr |
-| sfdr_typ     | >= 70 dB    | 97.1 dB      | 97.1 dB      | typ (stretch)    | sfdr     |
-| droop        | <= 0.5 mV   | -            | 0.0041 mV    | ff_hot, 5 mismatch samples | droop |
-| tand         | <= 20 %     | 0.134 %      | 0.386 %      | ss_cold          | tand     |
-| tand_hot     | <= 20 %     | -            | 0.296 %      | ff_hot (stretch) | tand     |
-| reset_exit   | <= 330 mV   | 7.5 mV       | 11.2 mV      | ff_hot           | tand     |
-| pm_diff      | >= 55 deg   | 83.4 deg     | 82.6 deg     | ff_cold, 2 pF    | pm       |
-| pm_cm        | >= 55 deg   | 86.0 deg     | 85.8 deg     | ss_cold, 2 pF    | pm       |
-| startup      | <= 5 us     | 0 us         | 0 us         | every corner     | startup  |
-| power        | <= 2.5 mW   | 0.75 mW      | 0.75 mW      | typ              | power    |
+| row                | limit      | schematic, typ | extracted, typ | extracted, worst | where               | bench    |
+|--------------------|------------|----------------|----------------|------------------|---------------------|----------|
+| function_typ       | <= 3.5 mV  | 1.18 mV        | 1.19 mV        | 1.19 mV          | typ                 | function |
+| function           | <= 3.5 mV  | 1.18 mV        | 1.19 mV        | 1.26 mV          | ff_hot              | function |
+| sar_capture        | <= 3.5 mV  | 0.90 mV        | 1.03 mV        | 1.03 mV          | typ                 | function |
+| settle             | <= 0.8 mV  | 0.162 mV       | 0.162 mV       | 0.162 mV         | ss_cold             | settle   |
+| sfdr               | >= 64 dB   | 107.0 dB       | 102.9 dB       | 99.2 dB          | ff_hot              | sfdr     |
+| sfdr_mismatch      | >= 64 dB   | -              | -              | 102.3 dB         | typ, sample 1 of 5  | sfdr     |
+| sfdr_typ (stretch) | >= 70 dB   | 107.0 dB       | 102.9 dB       | 102.9 dB         | typ                 | sfdr     |
+| droop              | <= 0.5 mV  | -              | -              | 0.0039 mV        | ff_hot, sample 5    | droop    |
+| tand               | <= 20 %    | 1.07 %         | 0.91 %         | 1.13 %           | ss_cold             | tand     |
+| tand_hot (stretch) | <= 20 %    | -              | -              | 0.92 %           | ss_hot              | tand     |
+| reset_exit         | <= 330 mV  | 9.9 mV         | 4.9 mV         | 6.8 mV           | ff_hot              | tand     |
+| overrange_recovery | <= 3.5 mV  | 1.77 mV        | 1.78 mV        | 1.90 mV          | ff_hot              | overrange |
+| pm_diff            | >= 55 deg  | 83.2 deg       | 83.7 deg       | 83.0 deg         | ff_cold, 2 pF       | pm       |
+| pm_cm              | >= 55 deg  | 85.9 deg       | 86.0 deg       | 85.8 deg         | ss_cold, 2 pF       | pm       |
+| startup            | <= 5 us    | 0 us           | 0 us           | 0 us             | every corner        | startup  |
+| power              | <= 2.5 mW  | 0.75 mW        | 0.75 mW        | 0.75 mW          | typ                 | power    |
+
+The drawn leaves are also judged alone, each in its own configuration of kind analog, on the
+hold bench (bootswitches, phasegen and the bias driving caparray, holdamp and cmfb in flip-around
+with the SAR load, full-scale DC of both polarities). The row hold_error is given below.
+
+| configuration | row        | limit     | schematic, typ | extracted, typ | extracted, worst | where  |
+|---------------|------------|-----------|----------------|----------------|------------------|--------|
+| bootswitch    | hold_error | <= 3.5 mV | 0.90 mV        | 0.91 mV        | 0.98 mV          | ff_hot |
+| caparray      | hold_error | <= 3.5 mV | 0.90 mV        | 0.91 mV        | 0.97 mV          | ff_hot |
+
+Both leaves are DRC clean in the kit's KLayout deck (main and extra rules, no marker) and match
+their schematics in LVS. The rows model, logic, flow_slack_slow, flow_slack_fast and
+flow_violations have no bench yet and are listed in signoff/pending.
 
 The bias settles within 1 % before the end of the 10 us supply ramp at every corner, so the
-startup figure is 0. In the same runs (startup bench, every corner, schematic) its current
-crosses half the operating point 4.3 to 5.6 us into the ramp, and the operating-point bias
-current lies between 7.3 uA (ss_cold) and 13.7 uA (ff_hot). The rows model, logic,
-flow_slack_slow, flow_slack_fast and flow_violations have no bench yet and are listed in
-signoff/pending.
+startup figure is 0. In the startup bench (every corner, bias and holdamp as schematics, make test) its current crosses half the
+operating point 4.3 to 5.6 us into the ramp, and the operating-point bias current lies between
+7.29 uA (ss_cold) and 13.66 uA (ff_hot).
 
-An operating-point dump of the bootswitch alone (ngspice op and show at typ, schematic, in a
-deck that is not committed) shows the kit's sg13_hv subcircuit computing the junction areas
-from w and ng (as = 6.36e-12 m2 for the 24 um, four-finger sampling switch).
+The sfdr figures are taken at reltol 1e-4, which CI keeps because reltol 1e-5 doubles the CPU
+time. At reltol 1e-4 a held value can move by about 90 uV, which puts a numerical floor near
+77 dB under the figure: an earlier schematic design gave 77.4 dB in one mismatch sample at
+reltol 1e-4 and 99.4 to 107.0 dB over the same five samples at reltol 1e-5. The worst corner
+was rerun once at reltol 1e-5 on the extracted core (sfdr bench, ff_hot, 1295 s of CPU) and gave
+99.2 dB, the same as the CI figure of 99.2 dB. Its worst spur is the aliased third harmonic
+(bin 29).
 
-The sfdr row spreads from 77.4 to 107.2 dB over the mismatch samples. Its worst spur, 0.12 mV
-on 0.9 V, is of the size that reltol 1e-4 allows on a held value (90 uV), so part of the spread
-may be numerical; no run at a tighter reltol has been made. The row runs at typ and its
-mismatch samples only, and the four extreme corners are not run yet (signoff/pending).
-
-The rows sar_capture and reset_exit are the project's own (signoff/polder-hold.toml): the SAR
-load's captured voltage, and the hold phase p2 just before track after the test-mode reset.
-
-The longest bench is sfdr, at about 680 s of CPU a run (`signoff sim signoff/polder-hold.toml
-sfdr --corner typ`: 4062 s of CPU for the typical run and its five mismatch samples).
+The longest bench is sfdr, at 791 s of CPU for one extracted run at typ (tand takes 111 s). The
+whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 27 min 48 s of
+wall time and 9762 s of user CPU, against the specification's aim of 30 minutes.
 
 ## 3 Ports
 
@@ -102,21 +115,67 @@ nanoseconds later. In test mode clk_s must be held low throughout, so that the S
 sampling capacitors connected to the output and never shares charge with it during the measured
 hold.
 
-## 4 Setup and test
+## 4 Layout
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Tcl 8.6, GNU make, the IHP SG13G2
-kit under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace (`signoff help`).
+The core is drawn by one Magic Tcl script, layout/core.tcl, with the kit's own device
+generators (`make layout`, which writes build/layout/bootswitch.gds and caparray.gds). Every MOS
+is drawn as ng fingers of w/ng, so the extracted finger counts equal the schematics'. The
+picture below (doc/core_layout.png, drawn by tools/layout_png.py with KLayout from the GDS of
+`make layout`) shows bootswitch on the left and caparray on the right.
+
+![core layout](doc/core_layout.png)
+
+The cells have the sizes below (signoff run of their configurations).
+
+| cell       | size            | area       | devices | wiring capacitance |
+|------------|-----------------|------------|---------|--------------------|
+| bootswitch | 96.4 x 29.2 um  | 2815 um2   | 13      | 127 fF             |
+| caparray   | 112.0 x 120.5 um| 13496 um2  | 36      | 396 fF             |
+
+The caparray places its eight 250 fF units common-centroid (p n n p over n p p n) inside a ring
+of sixteen dummy units tied to vss. The top plates (sump, sumn) leave north on TopMetal2 and the
+bottom plates (bpp, bpn) south on Metal4, so the two never share a routing region. The
+top-plate switches sit north of the array and the flip, output-reset and reset switches south,
+with the n side mirrored from the p side about the array's axis. In the bootswitch every NMOS
+sits in one substrate-tie ring and each PMOS in its own well ring, with Cboot beside them.
+Substrate ties keep every N+ area within 20 um of a tie (LU.b), and the planted fault that
+leaves out the west ties of caparray fails drc on LU.b.
+
+Every net that a branch file or a nodeset names inside a drawn leaf (g, bt and bb of the
+bootswitch, the plates of caparray) is labelled in the leaf's top cell, and `make check-nets`
+fails when one is missing from the extracted netlist. The extracted bootswitch couples about
+3 fF from vin to vout when off, which the bootswitch bench shows as 9.4 mV of feedthrough of a
+3.3 V input step onto its 1.1 pF load (typ, extracted). In the track-and-hold the bottom plates
+are driven by the amplifier through the flip switches in hold, so this coupling does not reach
+the held value, as the sfdr and hold_error rows show. Magic's own DRC reports 96 MIM.e markers on
+caparray which the kit's KLayout deck, the sign-off deck, does not report. Their cause has not
+been found.
+
+## 5 Setup and test
+
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Tcl 8.6,
+GNU make, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
+workplace (`signoff help`).
 
 ```
 bash .ci/run        # installs what is missing, then runs make test
-make test           # Tcl tests, then signoff run on each configuration in signoff/
+make test           # Tcl tests, make check-nets, then signoff run of the three configurations
+make layout         # draws bootswitch and caparray into build/layout
+make check-nets     # extracts both leaves and checks the nets that benches name inside them
+make crossings      # block benches at the crossings of the ranges, into doc/corners.rst
 ```
+
+The three configurations are signoff/polder-hold.toml (the whole circuit and every row, kind
+models), signoff/bootswitch.toml and signoff/caparray.toml (each drawn leaf alone, kind analog).
+All three include signoff/spice.toml, the simulator options, and run side by side.
 
 `make sim CORNER=ss_cold` runs the whole circuit (function bench) at one corner. `make test`
 ends with signoff's verdict. Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means
 that every failing item is listed in signoff/pending, which .ci/run prints.
 
-## 5 Documents
+## 6 Documents
 
 doc/design_review.rst holds the findings of the plan review and the run that covers each.
 doc/design_failures.rst holds each design failure met so far, with its cause and fix.
+doc/corners.rst holds the block benches' figures at the crossings of the specification's
+ranges (make crossings, schematic).
