@@ -29,7 +29,11 @@ The signal path and the phase generation are shown below.
 Each block is one subcircuit under spice/: bootswitch, phasegen, caparray, holdamp, cmfb, bias
 and testmux. spice/th_analog.spice joins them, and spice/th_top.spice adds the sequencer
 (rtl/sequencer.sv), which runs under ngspice's d_cosim with Icarus Verilog. The core, one
-bootswitch and the caparray, is drawn (section 4) and simulated from its extracted layout.
+bootswitch and the caparray, is drawn (section 4) and simulated from its extracted layout. The
+picture below (doc/core_layout.png, drawn by tools/layout_png.py with KLayout from the GDS of
+`make layout`) shows bootswitch on the left and caparray on the right.
+
+![core layout](doc/core_layout.png)
 
 ## 2 Results
 
@@ -120,12 +124,7 @@ hold.
 The core is drawn by one Magic Tcl script, layout/core.tcl, with the kit's own device
 generators (`make layout`, which writes build/layout/bootswitch.gds and caparray.gds). Every MOS
 is drawn as ng fingers of w/ng, so the extracted finger counts equal the schematics'. The
-picture below (doc/core_layout.png, drawn by tools/layout_png.py with KLayout from the GDS of
-`make layout`) shows bootswitch on the left and caparray on the right.
-
-![core layout](doc/core_layout.png)
-
-The cells have the sizes below (signoff run of their configurations).
+cells have the sizes below (signoff run of their configurations).
 
 | cell       | size            | area       | devices | wiring capacitance |
 |------------|-----------------|------------|---------|--------------------|
