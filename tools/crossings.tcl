@@ -261,9 +261,7 @@ foreach figure $figures {
             set shown [format %.4g $value]
             if {$miss} {
                 append shown " *"
-                if {$kind eq "row"} {
-                    lappend failed_rows "$bench $label = $value at $corner"
-                } else {
+                if {$kind ne "row"} {
                     lappend missed_targets "$bench $label = $value at $corner"
                 }
             }
@@ -271,6 +269,19 @@ foreach figure $figures {
         }
         lappend cells [limit_text $low $high $kind $unit]
         lappend lines $cells
+    }
+}
+
+# The rows' pass or fail is signoff's own verdict, printed as "row NAME, met ..." or "row NAME,
+# missed ...", so this script judges only the design targets and the window.
+foreach figure $figures {
+    lassign $figure bench name low high kind
+    if {$kind ne "row"} continue
+    set row $row_name($bench.$name)
+    if {![regexp -line "^row [string map {. \\.} $row], (\[^:\n\]*)" $output -> verdict]} {
+        lappend missing "row $row has no verdict"
+    } elseif {![string match met* $verdict]} {
+        lappend failed_rows "row $row, $verdict"
     }
 }
 

@@ -49,23 +49,17 @@ if {[dict size $extracted] == 0} {
 # schematic's. Other subcircuits in the file are skipped.
 proc read_extracted {cell path} {
     global ports
-    if {[catch {open $path} channel]} {
-        fail "can't open $path"
-    }
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text " " text
-
     set state outside
     set found 0
     set nodes {}
     set devices 0
-    foreach line [split $text "\n"] {
-        regsub {[;$].*} $line "" line
-        regsub {\s\*.*} $line "" line
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
+    foreach words [netlist_lines $path] {
+        set words [lmap word $words {string tolower $word}]
+
+        # A word that starts with * opens a trailing comment.
+        set comment [lsearch -glob $words {\**}]
+        if {$comment >= 0} {
+            set words [lrange $words 0 [expr {$comment - 1}]]
         }
         set first [lindex $words 0]
         if {$first eq ".subckt"} {
