@@ -71,20 +71,28 @@ come from the schematic at the typical corner unless a note says otherwise.
        cascode node below vdda - Vth while the gate is still high, so the cascode xmgd1 saw
        3.71 V from drain to source for about 1 ns, 0.41 V over vdda (bootswitch bench, typ,
        schematic). The bench's worst pair of any device was 3.82 V at typ and 3.91 V at
-       ff_cold.
+       ff_cold (schematic).
      - A follower xmgc (drain vdda, gate g, source x, 2u/0.45u) holds the cascode node at the
        lower of vdda and g - Vth, so the gate first falls with the boost capacitor's bottom
        plate and the cascode finishes the discharge. xmgd1 now sees at most 3.28 V at ff_cold
-       (3.6 V supply). The worst pair still exceeds vdda by 47 to 77 mV during the bench's
-       1 ns input and clock edges, which doubling xmgd2 and xmgc moved by 31 mV only, so that
-       remainder stays in signoff/pending.
+       (3.6 V supply, bootswitch bench with a probe of each device, schematic). The worst
+       pair still exceeds vdda by 47 to 77 mV during the bench's 1 ns input and clock edges,
+       which doubling xmgd2 and xmgc moved by 31 mV only, so that remainder stays in
+       signoff/pending.
    * - Node shunt distorted the slowest absorption branch
      - The 1 TOhm shunt that ngspice puts on every node sits beside the 230 GOhm resistor of
        the 100 us branch of a 250 fF unit. It pulled the branch's middle node 18 % toward
        ground at the operating point and cut the time constant to about 81 us.
      - The shunt is 100 TOhm (0.2 % on that branch). At 1 POhm the tan d bench's operating
-       point failed. The tan d figure at typ moved from 0.13 % to 0.91 % (tand bench,
-       extracted core), the value of the branches as specified.
+       point failed. The tan d figure at typ moved from 0.13 % to 1.07 % (tand bench, typ,
+       schematic), the value of the branches as specified.
+   * - Planted start-up fault voided the run instead of failing the row
+     - With the start-up device left out the bias current never crosses its 1 % band, so the
+       startup bench's last-crossing measure found nothing and its "settle_us = failed" line
+       could not be read. signoff counted the run as giving no value, which is not a catch.
+     - The bench lists that measure as one that may fail and, when the bias is not at its
+       conducting state at the end of the run, prints settle_us = 10, the run's length after
+       the ramp, as a measured lower bound (10 us at typ and ss_cold with the fault applied).
    * - Magic reported success after a script error
      - Magic in batch stops at a Tcl error but still exits with 0, so make would have kept an
        old GDS as a pass.

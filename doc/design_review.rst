@@ -143,8 +143,8 @@ The table below lists every finding.
        falls, so xmgd1 sees at most 3.28 V at ff_cold (3.6 V supply). The bench's worst device
        pair still exceeds vdda by 47 to 77 mV on its 1 ns input and clock edges, which stays in
        signoff/pending.
-     - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (3.91 V before and 3.66 V after at
-       ff_cold, 3.08 V after at ss_hot, extracted)
+     - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (3.91 V before at ff_cold, schematic;
+       after, 3.66 V at ff_cold and 3.08 V at ss_hot, extracted)
    * - V3
      - SFDR fell from 97.1 dB at typ to 77.4 dB in the worst of five mismatch samples at reltol
        1e-4. With reltol 1e-5 the same seeds gave 98.8 dB at typ and 99.4 to 107.0 dB over the
