@@ -66,7 +66,9 @@ Note that the drawn blocks' schematics carry no estimated wire loads.
 
 The drawn leaves are also judged alone, each in its own configuration of kind analog, on the
 hold bench (bootswitches, phasegen and the bias driving caparray, holdamp and cmfb in flip-around
-with the SAR load, full-scale DC of both polarities). The row hold_error is given below.
+with the SAR load, full-scale DC of both polarities). The row hold_error is given below. Its
+schematic column comes from `signoff sim signoff/CELL.toml hold --corner typ --schematic`, and
+its extracted columns from the same `make test` run.
 
 | configuration | row        | limit     | schematic, typ | extracted, typ | extracted, worst | where  |
 |---------------|------------|-----------|----------------|----------------|------------------|--------|
