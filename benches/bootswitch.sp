@@ -3,7 +3,6 @@ bootswitch testbench
 * bootswitch.sp    on-resistance, stress and tracking of one switch
 * =============================================================================
 
-.param vddd=1.2
 .include ../spice/bootswitch.spice
 
 * -----------------------------------------------------------------------------

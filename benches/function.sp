@@ -4,7 +4,6 @@
 * function.sp    whole-circuit conversion-mode accuracy
 * =============================================================================
 
-.param vddd=1.2
 .include th_bench.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

@@ -5,7 +5,6 @@
 * =============================================================================
 
 * The configuration supplies bootswitch, so every other leaf comes from its schematic.
-.param vddd=1.2
 .include ../spice/phasegen.spice
 .include ../spice/caparray.spice
 .include ../spice/holdamp.spice

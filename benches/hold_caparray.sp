@@ -5,7 +5,6 @@
 * =============================================================================
 
 * The configuration supplies caparray, so every other leaf comes from its schematic.
-.param vddd=1.2
 .include ../spice/phasegen.spice
 .include ../spice/bootswitch.spice
 .include ../spice/holdamp.spice

@@ -3,7 +3,6 @@ holdamp open-loop gain, bandwidth and supply current
 * holdamp.sp    open-loop bench of the hold amplifier
 * =============================================================================
 
-.param vddd=1.2
 .include ../spice/holdamp.spice
 
 * -----------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 * overrange.sp    recovery of the whole circuit from an overrange sample
 * =============================================================================
 
-.param vddd=1.2
 .include th_bench.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

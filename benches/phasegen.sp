@@ -3,7 +3,6 @@ phasegen testbench
 * phasegen.sp    phase timing, gaps and edges into gate loads
 * =============================================================================
 
-.param vddd=1.2
 .include ../spice/phasegen.spice
 
 * -----------------------------------------------------------------------------

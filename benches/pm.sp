@@ -3,7 +3,6 @@ pm loop gain of the hold configuration
 * pm.sp    phase margin of the differential and common-mode loops in hold
 * =============================================================================
 
-.param vddd=1.2
 .param cload=2p
 .include ../spice/caparray.spice
 .include ../spice/holdamp.spice

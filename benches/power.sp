@@ -4,7 +4,6 @@
 * power.sp    analog supply power at 1 MS/s
 * =============================================================================
 
-.param vddd=1.2
 .include th_bench.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

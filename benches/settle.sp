@@ -4,7 +4,6 @@
 * settle.sp    held output settling after a full-scale step
 * =============================================================================
 
-.param vddd=1.2
 .include th_bench.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

@@ -4,7 +4,6 @@
 * sfdr.sp    spurious-free dynamic range of the held samples
 * =============================================================================
 
-.param vddd=1.2
 .include th_bench.inc
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 

@@ -2,7 +2,6 @@ startup bench: bias and hold amplifier start-up after a supply ramp
 * =============================================================================
 * startup.sp    bias start-up from a 10 us supply ramp
 * =============================================================================
-.param vddd=1.2
 .include ../spice/bias.spice
 .include ../spice/holdamp.spice
 

@@ -4,7 +4,6 @@
 * tand.sp    test-mode held errors for the loss-tangent fit
 * =============================================================================
 
-.param vddd=1.2
 .include ../spice/th_top.spice
 .include sarload.inc
 .include da_tand.inc

@@ -2,7 +2,6 @@ testmux bench: on-resistance, off leakage and off capacitance
 * =============================================================================
 * testmux.sp    test mux on-resistance, leakage and capacitance
 * =============================================================================
-.param vddd=1.2
 .include ../spice/testmux.spice
 
 * -----------------------------------------------------------------------------
