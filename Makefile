@@ -32,7 +32,7 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # -----------------------------------------------------------------------------
 # Absorption branches
 # -----------------------------------------------------------------------------
-da: benches/da.inc benches/da_tand.inc benches/da_hold.inc
+da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_hold.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
 
@@ -42,6 +42,13 @@ benches/da.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/th_bench.inc
 # The tan d bench runs one copy of the circuit a level.
 benches/da_tand.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/tand.sp
 	$(TCLSH) tools/da_gen.tcl $@ xpos xloadpos xneg xloadneg -- $(NETLIST) benches/sarload.inc benches/tand.sp
+
+benches/da_testmode.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/testmode.sp
+	$(TCLSH) tools/da_gen.tcl $@ xdut xload -- $(NETLIST) benches/sarload.inc benches/testmode.sp
+
+# The noise bench runs a track copy and a hold copy of th_analog.
+benches/da_noise.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/noise.sp
+	$(TCLSH) tools/da_gen.tcl $@ xtrack xloadtrack xhold xloadhold -- $(NETLIST) benches/sarload.inc benches/noise.sp
 
 # The hold bench places the blocks at its top level.
 HOLD_NETLIST := $(foreach cell,bootswitch phasegen caparray holdamp cmfb bias,spice/$(cell).spice)
@@ -91,6 +98,52 @@ CROSSINGS_OUT ?= $(BUILD)/crossings/runs
 .PHONY: crossings
 crossings: rtl
 	$(TCLSH) tools/crossings.tcl --out $(CROSSINGS_OUT)
+
+# -----------------------------------------------------------------------------
+# Tester's commands
+# -----------------------------------------------------------------------------
+# The arguments are read before anything is built, so a bad TS or TH fails at once.
+TS    ?=
+TH    ?=
+LEVEL ?= 0.9
+VIEW  ?= model
+TESTMODE_ARGS = --ts "$(TS)" --th "$(TH)" --level "$(LEVEL)" --view "$(VIEW)" --corner "$(CORNER)"
+
+.PHONY: testmode tandelta model-check
+testmode:
+	$(TCLSH) tools/testmode.tcl --check $(TESTMODE_ARGS)
+	$(MAKE) --no-print-directory all
+	$(TCLSH) tools/testmode.tcl $(TESTMODE_ARGS)
+
+# With no READINGS the model's readings over the whole grid at CORNER are written and fitted.
+ifdef READINGS
+tandelta:
+	$(TCLSH) tools/tandelta.tcl $(READINGS)
+else
+tandelta: all
+	$(TCLSH) tools/model_readings.tcl --corner $(CORNER) --out $(BUILD)/tandelta
+endif
+
+model-check: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(BUILD)/signoff/model-check
+
+# -----------------------------------------------------------------------------
+# Sequencer testbench, reset test and flow
+# -----------------------------------------------------------------------------
+# signoff judges the rows logic, flow_slack_slow, flow_slack_fast and flow_violations.
+.PHONY: logic
+logic:
+	signoff sim $(CONFIG) logic flow --out $(BUILD)/signoff/logic
+
+# -----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# -----------------------------------------------------------------------------
+# One sfdr run at ff_hot (about 10 minutes of CPU) beside the settle sequence at every corner.
+PLOTS_OUT ?= $(BUILD)/plots
+
+.PHONY: plots
+plots: all
+	$(TCLSH) tools/plots.tcl --out $(PLOTS_OUT)
 
 # -----------------------------------------------------------------------------
 # Simulation and tests

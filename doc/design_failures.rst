@@ -104,3 +104,18 @@ come from the schematic at the typical corner unless a note says otherwise.
        started there would have been open. This was found in the drawing before any check
        ran.
      - The gate tap starts at the device centre.
+   * - Track time taken from the live ts pins at the end of the reset
+     - The sequencer latched th with the start but read ts only in the last reset cycle, 5010
+       cycles later. A start with ts 10 whose codes changed to ts 7 during the reset tracked
+       for 7 cycles (sequencer testbench), and a ts changed to 0 would have wrapped the
+       counter into an 8192-cycle track.
+     - A 4-bit track_cycles register is loaded with ts together with th when a start is
+       taken, and the track count is loaded from it.
+   * - Logic supply fixed at 1.2 V in every corner
+     - Every deck set .param vddd=1.2 below signoff's corner header, and the later value wins
+       in ngspice, so the corners' 1.08 V (ss) and 1.32 V (ff) never reached the bridges, the
+       kit buffers or the level shifters. This was found while the model bench composed its
+       own decks from the tan d deck.
+     - The decks take vddd from the corner alone. With 1.08 V at ss_cold, phasegen still leads
+       p1e by 2.73 ns with 2.48 to 2.67 ns gaps, function gives 1.17 mV and tand 1.13 %
+       (phasegen, function and tand benches, ss_cold, extracted core).

@@ -41,6 +41,7 @@ module sequencer #(
 
     state_t                state;
     logic [COUNT_BITS-1:0] count;
+    logic [3:0]            track_cycles;
     logic [9:0]            hold_cycles;
     logic [2:0]            start_sync;
     logic                  start_edge;
@@ -58,12 +59,14 @@ module sequencer #(
     // measurement state
     // The count is loaded with the phase length less one, so every phase lasts exactly its
     // number of clk cycles; RESET is loaded with two less, since ARM is the last reset cycle.
-    // A start outside IDLE or with codes out of range is ignored.
+    // A start outside IDLE or with codes out of range is ignored. Both codes are latched with
+    // the start, so codes that change during a measurement never reach it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= IDLE;
-            count       <= '0;
-            hold_cycles <= '0;
+            state        <= IDLE;
+            count        <= '0;
+            track_cycles <= '0;
+            hold_cycles  <= '0;
         end else if (!mode) begin
             state <= IDLE;
             count <= '0;
@@ -71,9 +74,10 @@ module sequencer #(
             case (state)
                 IDLE: begin
                     if (start_edge && codes_valid) begin
-                        state       <= RESET;
-                        count       <= COUNT_BITS'(RESET_CYCLES - 2);
-                        hold_cycles <= th;
+                        state        <= RESET;
+                        count        <= COUNT_BITS'(RESET_CYCLES - 2);
+                        track_cycles <= ts;
+                        hold_cycles  <= th;
                     end
                 end
                 RESET: begin
@@ -82,7 +86,7 @@ module sequencer #(
                 end
                 ARM: begin
                     state <= TRACK;
-                    count <= COUNT_BITS'(ts) - 1'b1;
+                    count <= COUNT_BITS'(track_cycles) - 1'b1;
                 end
                 TRACK: begin
                     if (count == 0) begin

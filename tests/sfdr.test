@@ -54,4 +54,37 @@ test bin-1 {a tone away from the named bin fails} -body {
     sfdr::measure [sfdr::read_samples [file join $root tests cases tone_h3.csv]] 29 64
 } -returnCodes error -match glob -result {*holds more than the tone*}
 
+test bins-1 {bins 1 to 32 are given, the tone at 0 dBc and the third harmonic at -70 dBc} -body {
+    global root
+    set levels [sfdr::levels [sfdr::read_samples [file join $root tests cases tone_h3.csv]] 31 64]
+    list [llength $levels] [lindex $levels 0 0] [lindex $levels end 0] \
+         [expr {abs([lindex $levels 30 1]) < 1e-9}] \
+         [expr {abs([lindex $levels 28 1] + 70) < 0.01}] \
+         [expr {[lindex $levels 1 1] < -150}]
+} -result {32 1 32 1 1 1}
+
+test bins-2 {a tone of half the amplitude puts the same spur 6 dB higher} -body {
+    global root
+    set levels [sfdr::levels [sfdr::read_samples [file join $root tests cases tone_half.csv]] 31 64]
+    expr {abs([lindex $levels 28 1] + 63.98) < 0.01}
+} -result 1
+
+test bins-3 {--bins writes the levels beside the usual figures} -setup {
+    set path [makeFile {} sfdr_levels.txt]
+} -body {
+    global root
+    set printed [exec [info nameofexecutable] [file join $root tools sfdr.tcl] --bin 31 \
+        --bins $path [file join $root tests cases tone_h3.csv]]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    list [regexp {sfdr_db = 70\.0} $printed] [llength $lines] [lindex $lines 29]
+} -cleanup {
+    removeFile sfdr_levels.txt
+} -result {1 33 {29 -70.000}}
+
+test bins-4 {--bins without a file name fails} -body {
+    sfdr::main [list --bin 31 --bins]
+} -returnCodes error -match glob -result {*--bins needs a file name*}
+
 cleanupTests

@@ -3,11 +3,11 @@
 # sfdr.tcl    SFDR of a coherent record of held samples
 # =============================================================================
 #
-# Usage: tclsh tools/sfdr.tcl --bin K [--points N] SAMPLES.txt
+# Usage: tclsh tools/sfdr.tcl --bin K [--points N] [--bins LEVELS.txt] SAMPLES.txt
 #
 # SAMPLES.txt holds one held differential output per line (volts); lines starting with # are
 # skipped. The record must be coherent, with the tone at bin K of N (default 64), so no window
-# is applied.
+# is applied. --bins also writes the level of every bin 1 to N/2 in dBc, one "bin level" a line.
 
 namespace eval sfdr {}
 
@@ -55,14 +55,18 @@ proc sfdr::spectrum {samples} {
     return $powers
 }
 
-# Returns a dict: sfdr_db, spur_bin, amplitude (peak of the tone)
-proc sfdr::measure {samples bin points} {
+proc sfdr::check_record {samples bin points} {
     if {[llength $samples] != $points} {
         error "sfdr: the record has [llength $samples] samples, not $points"
     }
     if {$bin < 1 || $bin >= $points / 2} {
         error "sfdr: bin $bin is not between 1 and [expr {$points / 2 - 1}]"
     }
+}
+
+# Returns a dict: sfdr_db, spur_bin, amplitude (peak of the tone)
+proc sfdr::measure {samples bin points} {
+    check_record $samples $bin $points
     set powers [spectrum $samples]
     set signal [lindex $powers $bin]
     set spur 0.0
@@ -83,24 +87,65 @@ proc sfdr::measure {samples bin points} {
     return [dict create sfdr_db [expr {10.0 * log10($signal / $spur)}] spur_bin $spur_bin amplitude $amplitude]
 }
 
+# Returns a list of {bin dBc} for bins 1 .. N/2. A bin with no power at all reads the floor,
+# since its logarithm has no value.
+proc sfdr::levels {samples bin points {floor -200.0}} {
+    check_record $samples $bin $points
+    set powers [spectrum $samples]
+    set signal [lindex $powers $bin]
+    if {$signal <= 0} {
+        error "sfdr: bin $bin holds no tone"
+    }
+    set levels {}
+    for {set k 1} {$k < [llength $powers]} {incr k} {
+        set power [lindex $powers $k]
+        set level $floor
+        if {$power > 0} {
+            set level [expr {max(10.0 * log10($power / $signal), $floor)}]
+        }
+        lappend levels [list $k $level]
+    }
+    return $levels
+}
+
+proc sfdr::write_levels {path levels} {
+    set channel [open $path w]
+    puts $channel "# bin, level against the tone in dBc"
+    foreach pair $levels {
+        puts $channel [format "%d %.3f" {*}$pair]
+    }
+    close $channel
+}
+
 proc sfdr::main {arguments} {
     set bin ""
     set points 64
+    set bins_path ""
     while {[string match --* [lindex $arguments 0]]} {
         switch -- [lindex $arguments 0] {
             --bin    { set bin [lindex $arguments 1] }
             --points { set points [lindex $arguments 1] }
+            --bins   {
+                set bins_path [lindex $arguments 1]
+                if {$bins_path eq ""} {
+                    error "sfdr: --bins needs a file name"
+                }
+            }
             default  { error "sfdr: unknown option [lindex $arguments 0]" }
         }
         set arguments [lrange $arguments 2 end]
     }
     if {![string is integer -strict $bin] || ![string is integer -strict $points] || [llength $arguments] != 1} {
-        error "usage: sfdr.tcl --bin K \[--points N\] SAMPLES.txt"
+        error "usage: sfdr.tcl --bin K \[--points N\] \[--bins LEVELS.txt\] SAMPLES.txt"
     }
-    set result [measure [read_samples [lindex $arguments 0]] $bin $points]
+    set samples [read_samples [lindex $arguments 0]]
+    set result [measure $samples $bin $points]
     puts [format "sfdr_db = %.3f" [dict get $result sfdr_db]]
     puts [format "amplitude_mv = %.3f" [expr {[dict get $result amplitude] * 1e3}]]
     puts "spur_bin = [dict get $result spur_bin]"
+    if {$bins_path ne ""} {
+        write_levels $bins_path [levels $samples $bin $points]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
