@@ -32,7 +32,8 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # -----------------------------------------------------------------------------
 # Absorption branches
 # -----------------------------------------------------------------------------
-da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_hold.inc
+da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_model_hold.inc \
+    benches/da_hold.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
 
@@ -49,6 +50,10 @@ benches/da_testmode.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/testmo
 # The noise bench runs a track copy and a hold copy of th_analog.
 benches/da_noise.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/noise.sp
 	$(TCLSH) tools/da_gen.tcl $@ xtrack xloadtrack xhold xloadhold -- $(NETLIST) benches/sarload.inc benches/noise.sp
+
+# The model's hold run places one th_analog a level.
+benches/da_model_hold.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/model_hold.sp
+	$(TCLSH) tools/da_gen.tcl $@ xpos xloadpos xneg xloadneg -- $(NETLIST) benches/sarload.inc benches/model_hold.sp
 
 # The hold bench places the blocks at its top level.
 HOLD_NETLIST := $(foreach cell,bootswitch phasegen caparray holdamp cmfb bias,spice/$(cell).spice)

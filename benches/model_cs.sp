@@ -4,6 +4,9 @@
 * model_cs.sp    sampling capacitance for the model
 * =============================================================================
 
+* The absorption branches are left out: the figure is the capacitance of the cap_cmim itself,
+* and the model carries the branches as its own state beside it.
+
 * ----------------------------------------------------------------------------
 * Caparray with every switch off
 * ----------------------------------------------------------------------------

@@ -1,26 +1,28 @@
-* model_hold: held error, droop and settling of th_analog in the tan d sequence, no absorption
+* model_hold: held error, droop and settling of th_analog in the tan d sequence, branches settled
 
 * =============================================================================
 * model_hold.sp    static and settling parameters for the model
 * =============================================================================
 
-* The absorption branches are left out, so that the held error is the amplifier's static error
-* and droop alone. The model carries the absorption as state of its own.
+* The absorption branches are in place but start settled: the operating point tracks the
+* level, and the flip-around keeps each capacitor's voltage, so the held error is the
+* amplifier's static error and droop alone. The model carries the absorption as state of its
+* own.
 .include ../spice/th_analog.spice
 .include sarload.inc
+.include da_model_hold.inc
 
 * ----------------------------------------------------------------------------
 * Supplies and shared sources
 * ----------------------------------------------------------------------------
-* The phases follow the sequencer in test mode. The operating point tracks a zero input, as the
-* tan d bench's does, because the reset state leaves the amplifier without feedback. Reset
-* follows from 50 ns with trk raised for its last 100 ns, then 100 ns of track and a 13 us
-* hold, with tmx asserted from the start of track.
+* A first 1 us hold recharges the boost capacitors, as the reset does before the tan d bench's
+* track, since their level at the operating point rests on leakage. Then follow 100 ns of
+* track and a 13 us hold, with tmx asserted throughout.
 vdda    vdda    0 {vdd}
 vddd    vddd    0 {vddd}
-vrstsrc rst_src 0 pwl(0 0 50n 0 51n {vddd} 1.0u {vddd} 1.001u 0)
-vtrksrc trk_src 0 pwl(0 {vddd} 50n {vddd} 51n 0 0.9u 0 0.901u {vddd} 1.1u {vddd} 1.101u 0)
-vtmxsrc tmx_src 0 pwl(0 0 1.0u 0 1.001u {vddd} 14.1u {vddd} 14.101u 0)
+vrstsrc rst_src 0 0
+vtrksrc trk_src 0 pwl(0 {vddd} 0.3u {vddd} 0.301u 0 1.3u 0 1.301u {vddd} 1.4u {vddd} 1.401u 0)
+vtmxsrc tmx_src 0 {vddd}
 
 * SAR sampling throughout
 vsar   sar    0 {vdd}
@@ -33,8 +35,8 @@ vsarr  sarrst 0 0
 * ----------------------------------------------------------------------------
 vcmpos   vcmsrc_pos 0 1.2
 rcmpos   vcmsrc_pos vcm_pos 50
-vsppos   vsp_pos 0 pwl(0 1.2 0.3u 1.2 0.301u 1.65)
-vsnpos   vsn_pos 0 pwl(0 1.2 0.3u 1.2 0.301u 0.75)
+vsppos   vsp_pos 0 1.65
+vsnpos   vsn_pos 0 0.75
 rsppos   vsp_pos vinp_pos 200
 rsnpos   vsn_pos vinn_pos 200
 rrstpos  rst_src rst_pos 50
@@ -54,8 +56,8 @@ ctnpos atn_pos 0 10p
 * ----------------------------------------------------------------------------
 vcmneg   vcmsrc_neg 0 1.2
 rcmneg   vcmsrc_neg vcm_neg 50
-vspneg   vsp_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 0.75)
-vsnneg   vsn_neg 0 pwl(0 1.2 0.3u 1.2 0.301u 1.65)
+vspneg   vsp_neg 0 0.75
+vsnneg   vsn_neg 0 1.65
 rspneg   vsp_neg vinp_neg 200
 rsnneg   vsn_neg vinn_neg 200
 rrstneg  rst_src rst_neg 50
@@ -74,7 +76,7 @@ ctnneg atn_neg 0 10p
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)
 + v(outp_pos) v(outn_pos) v(outp_neg) v(outn_neg) v(xpos.p1) v(xpos.p1e) v(xpos.p2)
 + v(xneg.p1) v(xneg.p1e) v(xneg.p2)
-tran 2n 14.0u
+tran 2n 14.3u
 let half = v(vdda)[0]/2
 let p1_pos = v(xpos.p1)
 let p1_neg = v(xneg.p1)
@@ -88,7 +90,7 @@ foreach level pos neg
   let vtest = v(atp_$level) - v(atn_$level)
   let vout = v(outp_$level) - v(outn_$level)
 
-  * track after the reset, sampling instant and start of the flip
+  * second track, sampling instant and start of the flip
   meas tran track_start when p1_$level=$&half rise=1
   meas tran sample_time when p1e_$level=$&half fall=1 td=$&track_start
   meas tran flip_time when p2_$level=$&half rise=1 td=$&sample_time

@@ -119,3 +119,10 @@ come from the schematic at the typical corner unless a note says otherwise.
      - The decks take vddd from the corner alone. With 1.08 V at ss_cold, phasegen still leads
        p1e by 2.73 ns with 2.48 to 2.67 ns gaps, function gives 1.17 mV and tand 1.13 %
        (phasegen, function and tand benches, ss_cold, extracted core).
+   * - Bootswitch devices above vdda on the bench's edges
+     - Clock feedthrough lifts the cascode node x and the gate node pg of xmpg past vdda on the
+       rising edge of p1 (3.66 V at ff_cold, extracted), and the input's 1 ns fall couples the
+       off gate below vss. The input part scales with the edge time (47 mV at 1 ns, 4.9 mV at
+       10 ns, diagnostic copies of the bootswitch bench).
+     - No fix after three attempts (the follower xmgc, a doubled discharge path, then xmx at
+       8u); the best drawn figure stands in signoff/pending as out of reach.

@@ -19,8 +19,6 @@ Figures in the failing cases of R1 to S3 are the reviewers' hand calculations, t
 V11 come from the runs named there, and figures in the last column come from the named bench.
 "Extracted" marks a run with bootswitch and caparray extracted from their layout and the other
 blocks as schematics.
-"Not yet run" marks a part that is not built yet; such parts are also listed in
-signoff/pending.
 
 2 Findings
 ==========
@@ -43,8 +41,9 @@ The table below lists every finding.
      - Test-mode benches start from the relaxed state (every absorption branch at 0 V) and use a
        sequencer build with a 4-cycle reset. Each level runs on its own copy of the circuit,
        side by side in one 14.3 us transient, since d_cosim runs one Icarus per ngspice session.
-     - tand bench (build/rtl/sequencer_short.vvp), err_pct 0.134 % at typ; full reset length:
-       logic bench, not yet built
+     - tand bench (build/rtl/sequencer_short.vvp), err_pct 0.91 % at typ, extracted; full
+       reset length: sequencer testbench (benches/logic/sequencer_tb.sv, row logic), shortest
+       reset 501.38 us
    * - R2
      - The hold configuration has no DC path at the summing or sense nodes, so the phase margin
        bench could solve a railed state.
@@ -67,12 +66,15 @@ The table below lists every finding.
      - The noise budget left out the hold-phase kT/(beta C).
      - minor
      - Budget restated with a 200 uV rms target.
-     - .noise estimate in the datasheet, not yet run
+     - noise bench (benches/noise.sp), a .noise estimate held to the target by the project
+       row noise_estimate at every corner (datasheet, section 6)
    * - R6
      - Five branches, one a decade, follow the ln law only within -3.3 % over the tester grid.
      - minor
      - Synthetic fit tests use the law itself; make tandelta reports both.
-     - tests/tandelta.test law-1, law-2; make tandelta not yet built
+     - tests/tandelta.test law-1, law-2; make tandelta (model readings at typ: -3.10 % against
+       the law, 0.00 % against the branches alone); the exact five-branch law over ten ts and
+       seven th gives -4.05 % (tools/plots.tcl, doc/tand_fit.png)
    * - R7
      - The tester's 10 pF floats between holds and starts a hold up to 0.9 V from its target.
      - serious
@@ -82,7 +84,7 @@ The table below lists every finding.
      - A reset of exactly 5000 cycles is a few ns short of 500 us.
      - minor
      - 5010 cycles.
-     - rtl/sequencer.sv parameter; logic bench not yet built
+     - rtl/sequencer.sv parameter; sequencer testbench measures every reset (row logic)
    * - R9
      - Bridges at their defaults pass x through a 1 ns edge, so a flop clocks twice.
      - minor
@@ -93,7 +95,8 @@ The table below lists every finding.
        into Inf.
      - minor
      - The sequencer ignores such a start; the fit rejects ts or th at or below 0.
-     - tests/tandelta.test zero-1; logic bench cases not yet built
+     - tests/tandelta.test zero-1; sequencer testbench cases for ts 0, 11 and 15, th 0, 7,
+       513 and 1023, starts during a measurement and mode changes (row logic)
    * - R11
      - An input at vdda per side kicks the hold node below vss and leaves about 2.5 mV of memory.
      - minor
@@ -141,8 +144,12 @@ The table below lists every finding.
      - minor
      - A follower xmgc holds the cascode node at the lower of vdda and g - Vth while the gate
        falls, so xmgd1 sees at most 3.28 V at ff_cold (3.6 V supply). The bench's worst device
-       pair still exceeds vdda by 47 to 77 mV on its 1 ns input and clock edges, which stays in
-       signoff/pending.
+       pair still exceeds vdda by 47 to 77 mV on its 1 ns input and clock edges. A third
+       attempt widened xmx to 8 um and doubled the discharge path, which cut the cascode node's
+       turn-on overshoot from 36 to about 15 mV and the gate's dip under the input's 1 ns fall
+       from 47 to 14 mV, but left clock feedthrough onto pg as the worst pair (3.624 V at
+       ff_cold, schematic, not drawn). The item stays in signoff/pending as out of reach with
+       its best figure.
      - bootswitch bench, vmax_dev_v at ff_cold and ss_hot (3.91 V before at ff_cold, schematic;
        after, 3.66 V at ff_cold and 3.08 V at ss_hot, extracted)
    * - V3

@@ -154,28 +154,38 @@ been found.
 
 ## 5 Setup and test
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Tcl 8.6,
-GNU make, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this
-workplace (`signoff help`).
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, netgen, KLayout, OpenROAD
+and Yosys with the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2), Tcl 8.6, GNU make,
+the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the sign-off command of this workplace
+(`signoff help`). `make plots` also needs gnuplot-nox, from the Debian archive.
 
 ```
-bash .ci/run        # installs what is missing, then runs make test
-make test           # Tcl tests, make check-nets, then signoff run of the three configurations
-make layout         # draws bootswitch and caparray into build/layout
-make check-nets     # extracts both leaves and checks the nets that benches name inside them
-make crossings      # block benches at the crossings of the ranges, into doc/corners.rst
+bash .ci/run                      # installs what is missing, then runs make test
+make test                         # Tcl tests, make check-nets, then signoff run of the three configurations
+make sim CORNER=ss_cold           # the whole circuit (function bench) at one corner
+make testmode TS=100n TH=51.2u    # one test-mode measurement on the model (VIEW=transistors: the circuit)
+make tandelta READINGS=tm.csv     # the tester's tan d fit; without READINGS, the model's readings over the grid
+make model-check CORNER=ss_cold   # the model against the transistors at one corner
+make logic                        # sequencer testbench, reset test and the OpenROAD flow
+make layout                       # draws bootswitch and caparray into build/layout
+make check-nets                   # extracts both leaves and checks the nets that benches name inside them
+make crossings                    # block benches at the crossings of the ranges, into doc/corners.rst
+make plots                        # the datasheet's plots, into doc/
 ```
 
-The three configurations are signoff/polder-hold.toml (the whole circuit and every row, kind
-models), signoff/bootswitch.toml and signoff/caparray.toml (each drawn leaf alone, kind analog).
-All three include signoff/spice.toml, the simulator options, and run side by side.
+The three configurations are signoff/polder-hold.toml (the whole circuit, the model, the logic
+and every row, kind models), signoff/bootswitch.toml and signoff/caparray.toml (each drawn leaf
+alone, kind analog). All three include signoff/spice.toml, the simulator options, and run side
+by side. tools/tester.toml is not a sign-off configuration: make testmode and make tandelta run
+single benches of it.
 
-`make sim CORNER=ss_cold` runs the whole circuit (function bench) at one corner. `make test`
-ends with signoff's verdict. Only SIGNOFF PASS on its last line is signed off; SIGNOFF OPEN means
-that every failing item is listed in signoff/pending, which .ci/run prints.
+`make test` ends with signoff's verdict. Only SIGNOFF PASS on its last line is signed off;
+SIGNOFF OPEN means that every failing item is listed in signoff/pending, which .ci/run prints.
 
 ## 6 Documents
 
+doc/datasheet.rst is the datasheet: every row at every corner with its view and run, the noise
+estimate, the test mode and the tan d fit, the model, the sequencer and the layout.
 doc/design_review.rst holds the findings of the plan review and the run that covers each.
 doc/design_failures.rst holds each design failure met so far, with its cause and fix.
 doc/corners.rst holds the block benches' figures at the crossings of the specification's
