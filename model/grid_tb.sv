@@ -13,29 +13,9 @@ module grid_tb;
     // -------------------------------------------------------------------------
     // Product sequencer in test mode
     // -------------------------------------------------------------------------
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       start = 1'b0;
-    logic [3:0] ts    = 4'd1;
-    logic [9:0] th    = 10'd8;
-    logic       trk_n, rst, tmx, trk;
+    logic trk, rst, tmx;
 
-    sequencer seq (
-        .clk(clk), .rst_n(rst_n), .clk_s(1'b0), .mode(1'b1), .start(start),
-        .ts(ts), .th(th), .trk_n(trk_n), .rst(rst), .tmx(tmx)
-    );
-
-    assign trk = !trk_n;
-
-    initial begin
-        #(PERIOD / 2);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
+    tester bench (.trk(trk), .rst(rst), .tmx(tmx));
 
     // -------------------------------------------------------------------------
     // One model a level
@@ -78,13 +58,9 @@ module grid_tb;
         if (out == 0) $fatal(1, "grid_tb: can't write %s", path);
         $fdisplay(out, "level_v,ts_s,th_s,error_v");
 
-        #(3 * PERIOD) rst_n = 1'b1;
         foreach (ts_cycles[i]) begin
             foreach (th_cycles[j]) begin
-                ts = ts_cycles[i];
-                th = th_cycles[j];
-                #(3 * PERIOD) start = 1'b1;
-                #(5 * PERIOD) start = 1'b0;
+                bench.measure(ts_cycles[i], th_cycles[j]);
 
                 do @(negedge trk); while (rst !== 1'b0);
                 sample_time = $realtime;

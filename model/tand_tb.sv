@@ -14,34 +14,11 @@ module tand_tb #(
     // -------------------------------------------------------------------------
     // Sequencer, as in the tan d deck
     // -------------------------------------------------------------------------
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       start = 1'b0;
-    logic [3:0] ts    = 4'd1;
-    logic [9:0] th    = 10'd130;
-    logic       trk_n, rst, tmx, trk;
+    logic trk, rst, tmx;
 
-    sequencer #(.RESET_CYCLES(RESET_CYCLES)) seq (
-        .clk(clk), .rst_n(rst_n), .clk_s(1'b0), .mode(1'b1), .start(start),
-        .ts(ts), .th(th), .trk_n(trk_n), .rst(rst), .tmx(tmx)
-    );
+    tester #(.RESET_CYCLES(RESET_CYCLES)) bench (.trk(trk), .rst(rst), .tmx(tmx));
 
-    assign trk = !trk_n;
-
-    initial begin
-        #50;
-        forever begin
-            clk = 1'b1;
-            #50;
-            clk = 1'b0;
-            #50;
-        end
-    end
-
-    initial begin
-        #120 rst_n = 1'b1;
-        #300 start = 1'b1;
-    end
+    initial bench.measure(1, 130);
 
     // -------------------------------------------------------------------------
     // One model a level

@@ -6,35 +6,14 @@
 
 module testmode_tb;
 
-    localparam real VCM    = 1.2;
-    localparam real PERIOD = 100.0;
+    localparam real VCM = 1.2;
 
     // -------------------------------------------------------------------------
     // Product sequencer in test mode
     // -------------------------------------------------------------------------
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b0;
-    logic       start = 1'b0;
-    logic [3:0] ts;
-    logic [9:0] th;
-    logic       trk_n, rst, tmx, trk;
+    logic trk, rst, tmx;
 
-    sequencer seq (
-        .clk(clk), .rst_n(rst_n), .clk_s(1'b0), .mode(1'b1), .start(start),
-        .ts(ts), .th(th), .trk_n(trk_n), .rst(rst), .tmx(tmx)
-    );
-
-    assign trk = !trk_n;
-
-    initial begin
-        #(PERIOD / 2);
-        forever begin
-            clk = 1'b1;
-            #(PERIOD / 2);
-            clk = 1'b0;
-            #(PERIOD / 2);
-        end
-    end
+    tester bench (.trk(trk), .rst(rst), .tmx(tmx));
 
     // -------------------------------------------------------------------------
     // Model and tester
@@ -62,18 +41,15 @@ module testmode_tb;
         if (!$value$plusargs("ts_cycles=%d", ts_cycles)) $fatal(1, "testmode_tb: no +ts_cycles");
         if (!$value$plusargs("th_cycles=%d", th_cycles)) $fatal(1, "testmode_tb: no +th_cycles");
         if (!$value$plusargs("level_v=%f", level)) $fatal(1, "testmode_tb: no +level_v");
-        ts   = 4'(ts_cycles);
-        th   = 10'(th_cycles);
         vinp = VCM + level / 2;
         vinn = VCM - level / 2;
 
         // In test mode the array sits in reset until a measurement tracks, so the reset is
         // counted from the start's rising edge.
-        #(3 * PERIOD) rst_n = 1'b1;
-        #(3 * PERIOD) start = 1'b1;
-        reset_start = $realtime;
-        #(5 * PERIOD) start = 1'b0;
-
+        fork
+            bench.measure(ts_cycles, th_cycles);
+            @(posedge bench.start) reset_start = $realtime;
+        join_none
         @(negedge rst) track_start = $realtime;
         @(negedge trk) sample_time = $realtime;
         @(negedge tmx) hold_end = $realtime;

@@ -134,10 +134,9 @@ module th_model #(
         return (step < 0.0 ? -1.0 : 1.0) * knee * $exp(-(elapsed - slewing) / tau);
     endfunction
 
-    // Advances the branches and the plate voltages over dt in the phase held until now
-    task automatic advance(input real dt);
-        real decay;
-        case (phase)
+    // Plates set by the switches: both on vcm in reset, the input across Cs in track
+    task automatic drive_plates(input int state);
+        case (state)
             RESET: begin
                 vc_p = 0.0;
                 vc_n = 0.0;
@@ -148,6 +147,12 @@ module th_model #(
             end
             default: ;
         endcase
+    endtask
+
+    // Advances the branches and the plate voltages over dt in the phase held until now
+    task automatic advance(input real dt);
+        real decay;
+        drive_plates(phase);
         for (int k = 0; k < BRANCHES; k++) begin
             decay = 1.0 - $exp(-dt / branch_tau[k]);
             branch_p[k] += (vc_p - branch_p[k]) * decay;
@@ -193,24 +198,13 @@ module th_model #(
         end
 
         next = phase_of(trk, rst);
-        case (next)
-            RESET: begin
-                vc_p = 0.0;
-                vc_n = 0.0;
-            end
-            TRACK: begin
-                vc_p = vinp - vcm;
-                vc_n = vinn - vcm;
-            end
-            default: begin
-                if (phase != HOLD) begin
-                    charge_p     = cs * vc_p + branch_charge(1'b0);
-                    charge_n     = cs * vc_n + branch_charge(1'b1);
-                    hold_start   = now;
-                    settle_start = held(now);
-                end
-            end
-        endcase
+        drive_plates(next);
+        if (next == HOLD && phase != HOLD) begin
+            charge_p     = cs * vc_p + branch_charge(1'b0);
+            charge_n     = cs * vc_n + branch_charge(1'b1);
+            hold_start   = now;
+            settle_start = held(now);
+        end
         phase = next;
 
         drive(now);

@@ -129,7 +129,7 @@ test readings-2 {a garbled value fails} -body {
 
 test readings-3 {a short row fails} -body {
     model_check::readings [file join $cases short_row.csv] 4
-} -returnCodes error -match glob -result {*can't read*}
+} -returnCodes error -match glob -result {*expected 4 fields*}
 
 test readings-4 {a read too few fails} -body {
     model_check::readings [file join $cases bench_reads.csv] 7

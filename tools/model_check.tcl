@@ -9,6 +9,8 @@
 # prints "name = number" lines. --params-only stops after the block runs that set the model's
 # parameters, which it also writes to model_params.txt in $SIGNOFF_DIR as plusargs.
 
+source [file join [file dirname [file normalize [info script]]] tandelta.tcl]
+
 namespace eval model_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -310,34 +312,12 @@ proc model_check::plusargs {parameters} {
 # Reads of both views
 # -----------------------------------------------------------------------------
 
-# Rows of a readings file as {level th error}, under the tan d fit's header
+# Rows of a readings file as {level th error}, read by the tan d fit's own reader
 proc model_check::readings {path count} {
-    set rows {}
-    set header 0
-    foreach line [split [read_file $path] "\n"] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split [string map {" " ""} $line] ,]
-        if {!$header} {
-            if {$fields ne {level_v ts_s th_s error_v}} {
-                error "$path: the header must be level_v,ts_s,th_s,error_v"
-            }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != 4} {
-            error "$path: can't read '$line'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                error "$path: '$field' is not a number"
-            }
-        }
-        lassign $fields level ts th value
-        lappend rows [list $level $th $value]
-    }
+    set rows [lmap row [tandelta::read_readings $path] {
+        lassign $row level ts th value
+        list $level $th $value
+    }]
     if {[llength $rows] != $count} {
         error "$path holds [llength $rows] reads, not $count"
     }
@@ -376,8 +356,8 @@ proc model_check::compare {transistors model} {
 proc model_check::run_model {work parameters} {
     variable root
     set vvp [file join $work model_tand.vvp]
-    set sources [list [file join $root model tand_tb.sv] [file join $root model th_model.sv] \
-                     [file join $root rtl sequencer.sv]]
+    set sources [list [file join $root model tand_tb.sv] [file join $root model tester.sv] \
+                     [file join $root model th_model.sv] [file join $root rtl sequencer.sv]]
     if {[catch {exec iverilog -g2012 -P tand_tb.RESET_CYCLES=4 -o $vvp {*}$sources} message]} {
         error "iverilog: $message"
     }

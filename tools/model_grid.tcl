@@ -97,8 +97,8 @@ lappend plusargs {*}$overrides
 
 file mkdir $build
 set vvp [file join $build grid.vvp]
-set sources [list [file join $root model grid_tb.sv] [file join $root model th_model.sv] \
-                 [file join $root rtl sequencer.sv]]
+set sources [list [file join $root model grid_tb.sv] [file join $root model tester.sv] \
+                 [file join $root model th_model.sv] [file join $root rtl sequencer.sv]]
 if {[catch {exec iverilog -g2012 -o $vvp {*}$sources} message]} {
     fail "iverilog: $message"
 }

@@ -148,7 +148,7 @@ proc testmode::run_model {settings} {
     puts "testmode: model parameters [join $plusargs]"
 
     set vvp $folder/testmode.vvp
-    set sources {model/testmode_tb.sv model/th_model.sv rtl/sequencer.sv}
+    set sources {model/testmode_tb.sv model/tester.sv model/th_model.sv rtl/sequencer.sv}
     if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} output]} {
         error "testmode: iverilog failed\n$output"
     }
