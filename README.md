@@ -40,7 +40,8 @@ picture below (doc/core_layout.png, drawn by tools/layout_png.py with KLayout fr
 The table below gives each row's figure. The schematic column is the typical corner (tt, 3.3 V,
 27 C, vddd 1.2 V) with every block as its schematic (`signoff sim signoff/polder-hold.toml
 BENCHES --corner typ --schematic --samples 0`). The two extracted columns come from `make test`
-in a fresh clone (signoff run of the three configurations), with bootswitch and caparray
+in a fresh clone of commit 2971479 (`bash .ci/run`, signoff run of the three configurations,
+SIGNOFF PASS for each), with bootswitch and caparray
 extracted from their layout (capacitance only) and the other blocks as schematics. The worst
 column covers every corner that the row names, and its mismatch samples where it has them.
 Note that the drawn blocks' schematics carry no estimated wire loads.
@@ -63,6 +64,12 @@ Note that the drawn blocks' schematics carry no estimated wire loads.
 | pm_cm              | >= 55 deg  | 85.9 deg       | 86.0 deg       | 85.8 deg         | ss_cold, 2 pF       | pm       |
 | startup            | <= 5 us    | 0 us           | 0 us           | 0 us             | every corner        | startup  |
 | power              | <= 2.5 mW  | 0.75 mW        | 0.75 mW        | 0.75 mW          | typ                 | power    |
+| noise_estimate     | <= 200 uV  | -              | 128 uV         | 156 uV           | ff_hot              | noise    |
+| model              | <= 1       | -              | 0.124          | 0.147            | ss_cold             | model    |
+| logic              | <= 0       | -              | 0              | 0                | typ                 | logic    |
+| flow_slack_slow    | >= 0 ns    | -              | 0.391 ns       | 0.391 ns         | slow library        | flow     |
+| flow_slack_fast    | >= 0 ns    | -              | 0.132 ns       | 0.132 ns         | fast library        | flow     |
+| flow_violations    | <= 0       | -              | 0              | 0                | routed sequencer    | flow     |
 
 The drawn leaves are also judged alone, each in its own configuration of kind analog, on the
 hold bench (bootswitches, phasegen and the bias driving caparray, holdamp and cmfb in flip-around
@@ -76,12 +83,16 @@ its extracted columns from the same `make test` run.
 | caparray      | hold_error | <= 3.5 mV | 0.90 mV        | 0.91 mV        | 0.97 mV          | ff_hot |
 
 Both leaves are DRC clean in the kit's KLayout deck (main and extra rules, no marker) and match
-their schematics in LVS. The rows model, logic, flow_slack_slow, flow_slack_fast and
-flow_violations have no bench yet and are listed in signoff/pending.
+their schematics in LVS. The noise figures are a .noise estimate, not a periodic noise
+analysis (datasheet, section 6). The model row compares the real-number model with the tan d
+bench on the extracted core (datasheet, section 8), the logic row counts the failed checks of
+the sequencer testbench and the reset test in Icarus, and the flow rows come from the routed
+sequencer of the stock OpenROAD flow (datasheet, section 9). doc/datasheet.rst gives every row
+at every corner.
 
 The bias settles within 1 % before the end of the 10 us supply ramp at every corner, so the
-startup figure is 0. In the startup bench (every corner, bias and holdamp as schematics, make test) its current crosses half the
-operating point 4.3 to 5.6 us into the ramp, and the operating-point bias current lies between
+startup figure is 0. In the startup bench (every corner, bias and holdamp as schematics, make
+test) its current crosses half the operating point 4.3 to 5.6 us into the ramp, and the operating-point bias current lies between
 7.29 uA (ss_cold) and 13.66 uA (ff_hot).
 
 The sfdr figures are taken at reltol 1e-4, which CI keeps because reltol 1e-5 doubles the CPU
@@ -92,9 +103,12 @@ was rerun once at reltol 1e-5 on the extracted core (sfdr bench, ff_hot, 1295 s 
 99.2 dB, the same as the CI figure of 99.2 dB. Its worst spur is the aliased third harmonic
 (bin 29).
 
-The longest bench is sfdr, at 791 s of CPU for one extracted run at typ (tand takes 111 s). The
-whole CI run (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 27 min 48 s of
-wall time and 9762 s of user CPU, against the specification's aim of 30 minutes.
+The longest bench is sfdr, at 791 s of CPU for one extracted run at typ (tand takes 111 s, the
+model bench about 130 s at each of its three corners, the flow 101 s). The whole CI run of commit
+2971479 (`bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took 25 min 50 s of wall
+time and 8979 s of user CPU, against the specification's aim of 30 minutes. Outside CI, `make
+plots` took 12 min of wall time and `make testmode TS=100n TH=51.2u VIEW=transistors` 1 min 39 s at
+typ.
 
 ## 3 Ports
 
