@@ -3,8 +3,6 @@
 # =============================================================================
 
 set project signoff/polder-hold.toml
-set limits  signoff/polder-hold.limits.toml
-set options signoff/spice.toml
 set out     build/plots
 set doc     doc
 set only    {settling spectrum tand_fit}
@@ -37,50 +35,17 @@ set spectrum_corner ff_hot
 # Configuration
 # -----------------------------------------------------------------------------
 
-# The [library] and [[cell]] tables are taken from the project's configuration, so the plots
-# simulate the same extracted core as the sign-off.
-proc leaf_tables {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set tables {}
-    set header ""
-    set body {}
-    foreach line [concat [split $text \n] {{[end]}}] {
-        set trimmed [string trim $line]
-        if {$trimmed eq "" || [string index $trimmed 0] eq "#"} continue
-        if {[regexp {^\[\[?[A-Za-z_.]+\]\]?$} $trimmed]} {
-            if {$header in {{[library]} {[[cell]]}}} {
-                lappend tables "$header\n[join $body \n]"
-            }
-            set header $trimmed
-            set body {}
-            continue
-        }
-        lappend body $line
-    }
-    return $tables
-}
-
+# The configuration includes the project's own, so the plots simulate the same extracted core
+# as the sign-off.
 set config [file join $out plots.toml]
-set tables [leaf_tables $project]
-if {![string match {\[library\]*} [lindex $tables 0]]} {
-    fail "no \[library\] in $project"
-}
-
 file mkdir $out
 set handle [open $config w]
 puts $handle "# [string repeat = 77]"
 puts $handle "# plots.toml    plot benches of the datasheet"
 puts $handle "# [string repeat = 77]"
-puts $handle "# Written by tools/plots.tcl from $project."
+puts $handle "# Written by tools/plots.tcl."
 puts $handle ""
-puts $handle "include = \[\"$limits\", \"$options\"\]"
-foreach table $tables {
-    puts $handle ""
-    puts $handle $table
-}
+puts $handle "include = \[\"$project\"\]"
 puts $handle {
 [[bench]]
 name = "settling"
