@@ -153,7 +153,7 @@ effect on any row:
   signoff/pending as out of reach after three attempts;
 - phasegen's non-overlap gaps are 1.72 to 1.83 ns at ff_cold (phasegen bench, `signoff sim
   signoff/polder-hold.toml phasegen --corner ff_cold`, schematic), under the 2 ns target, with
-  no overlap of any phases.
+  no overlap of any phases, which also stands in signoff/pending.
 
 The CI run took 25 min 50 s of wall time and 8979 s of user CPU on 8 cores, against the
 specification's aim of 30 minutes.
