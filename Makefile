@@ -4,7 +4,8 @@
 
 CORNER  ?= typ
 CONFIG  := signoff/polder-hold.toml
-CONFIGS := signoff/polder-hold.toml signoff/bootswitch.toml signoff/caparray.toml
+CONFIGS := signoff/polder-hold.toml signoff/bootswitch.toml signoff/caparray.toml \
+           signoff/holdamp.toml signoff/cmfb.toml signoff/bias.toml
 BUILD   := build
 TCLSH   ?= tclsh
 
@@ -33,7 +34,7 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # Absorption branches
 # -----------------------------------------------------------------------------
 da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_model_hold.inc \
-    benches/da_hold.inc
+    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
 
@@ -62,11 +63,21 @@ HOLD_ROOTS   := xphase xswp xswn xarr xamp xcmfb xbias xload
 benches/da_hold.inc: $(DA_GEN) $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
 	$(TCLSH) tools/da_gen.tcl $@ $(HOLD_ROOTS) -- $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
 
+# The pm bench holds the hold loop's blocks at its top level.
+PM_NETLIST := $(foreach cell,caparray holdamp cmfb bias,spice/$(cell).spice)
+
+benches/da_pm.inc: $(DA_GEN) $(PM_NETLIST) benches/pm.inc
+	$(TCLSH) tools/da_gen.tcl $@ xarr xamp xcmfb xbias -- $(PM_NETLIST) benches/pm.inc
+
+# The bootswitch bench loads each switch with a cap_cmim of its own.
+benches/da_bootswitch.inc: $(DA_GEN) spice/bootswitch.spice benches/bootswitch.sp
+	$(TCLSH) tools/da_gen.tcl $@ xduta xdutb xcsa xcsb -- spice/bootswitch.spice benches/bootswitch.sp
+
 # -----------------------------------------------------------------------------
 # Named nets of the drawn leaves
 # -----------------------------------------------------------------------------
 # signoff extract writes each drawn leaf's flat netlist to build/extracted.
-DRAWN := bootswitch caparray
+DRAWN := bootswitch caparray holdamp cmfb bias
 
 .PHONY: check-nets
 check-nets: da layout
@@ -74,21 +85,29 @@ check-nets: da layout
 	$(TCLSH) tools/net_check.tcl $(foreach cell,$(DRAWN),$(cell)=$(BUILD)/extracted/$(cell).spice)
 
 # -----------------------------------------------------------------------------
-# Layout of the core leaves
+# Layout of the drawn leaves
 # -----------------------------------------------------------------------------
-# Magic exits 0 after a script error, so the recipe checks that both cells were written.
+# core.tcl draws bootswitch and caparray, and each other leaf has a script of its own, all
+# sharing layout/draw.tcl. Magic exits 0 after a script error, so each recipe checks that its
+# cells were written.
 MAGIC      ?= magic
 PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT     := $(BUILD)/layout/bootswitch.gds $(BUILD)/layout/caparray.gds
+CORE       := $(BUILD)/layout/bootswitch.gds $(BUILD)/layout/caparray.gds
+LAYOUT     := $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
 
 .PHONY: layout layout-png
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/core.tcl
-	rm -f $(LAYOUT)
+$(CORE) &: layout/core.tcl layout/draw.tcl
+	rm -f $(CORE)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
-	for gds in $(LAYOUT); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+	for gds in $(CORE); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@ || { echo "missing $@"; exit 1; }
 
 layout-png: doc/core_layout.png
 

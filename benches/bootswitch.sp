@@ -4,6 +4,7 @@ bootswitch testbench
 * =============================================================================
 
 .include ../spice/bootswitch.spice
+.include da_bootswitch.inc
 
 * -----------------------------------------------------------------------------
 * Supply and clocks

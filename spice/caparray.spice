@@ -2,7 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn p1 p1e p2 p2b prst
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po p1eb p2 p2b prst prstb
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -43,11 +43,11 @@ xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
 * Top plates to vcm
 * -----------------------------------------------------------------------------
 
-* The summing nodes carry NMOS switches alone, with vcm as the far end of
-* each, so an off switch sees about 0 V in hold.
-* 10u/0.45u: 230 Ohm at vcm (460 at ss_hot), same charge on both sides
-xmtp   sump   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
-xmtn   sumn   p1e    vcm    vss    sg13_hv_nmos w=10u  l=0.45u ng=2
+* Only PMOS touch the summing nodes, each with vcm as its far end and its
+* n-well on vcm. A well on vdda leaves 6 MOhm at ss_cold through body effect.
+* 20u/0.45u ng=4: about 0.9 kOhm at ss_cold, 0.9 ns on 1 pF
+xmtp   sump   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
+xmtn   sumn   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
 
 * -----------------------------------------------------------------------------
 * Flip of the bottom plates onto the outputs
@@ -63,17 +63,19 @@ xmfnp  bpn    p2b    outn   vdda   sg13_hv_pmos w=40u  l=0.4u  ng=4
 * Output reset to vcm in track
 * -----------------------------------------------------------------------------
 
+* po is p1 or prst, so the outputs also rest on vcm through the test-mode reset.
 * 30u/0.45u: 155 Ohm at vcm and ss_hot, presets 10 pF behind 1 kOhm
-xmrp   outp   p1     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
-xmrn   outn   p1     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
+xmrp   outp   po     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
+xmrn   outn   po     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
 
 * -----------------------------------------------------------------------------
 * Test-mode reset of both plates
 * -----------------------------------------------------------------------------
 
-* 4u/0.45u: below 1.2 kOhm at ss_hot, the reset lasts 500 us
-xmztp  sump   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
-xmztn  sumn   prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+* 4u/0.45u PMOS on the summing nodes: about 4.6 kOhm at ss_cold, the reset lasts 500 us
+xmztp  sump   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+xmztn  sumn   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+* 4u/0.45u: below 1.2 kOhm at ss_hot
 xmzbp  bpp    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 xmzbn  bpn    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 

@@ -2,7 +2,7 @@
 * cmfb.spice    switched-capacitor common-mode feedback
 * =============================================================================
 
-.subckt cmfb vdda vss vcm outp outn cmc p1 p1b p2 p2b ncmref
+.subckt cmfb vdda vss vcm outp outn cmc po p2 p2b ncmref
 
 * -----------------------------------------------------------------------------
 * Sense capacitors
@@ -15,16 +15,17 @@ xccn1  cmc    sensn  cap_cmim w=12.85u l=12.85u
 xccn2  cmc    sensn  cap_cmim w=12.85u l=12.85u
 
 * -----------------------------------------------------------------------------
-* Refresh in track
+* Refresh in track and reset
 * -----------------------------------------------------------------------------
 
 * The capacitors are charged to vcm - ncmref while the outputs sit on vcm,
 * so in hold cmc departs from the refresh level by the output common-mode
-* error. p1b stays unused.
+* error. po (p1 or prst) also holds cmc on its refresh level through the
+* test-mode reset.
 * 2u/0.45u: small charge on cmc, a 2 ns time constant is ample in track
-xmrc   cmc    p1     ncmref vss    sg13_hv_nmos w=2u   l=0.45u ng=1
-xmrsp  sensp  p1     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
-xmrsn  sensn  p1     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+xmrc   cmc    po     ncmref vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+xmrsp  sensp  po     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+xmrsn  sensn  po     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
 
 * -----------------------------------------------------------------------------
 * Connection to the outputs in hold

@@ -2,7 +2,7 @@
 * phasegen.spice    level shifters and non-overlapping switch phases
 * =============================================================================
 
-.subckt phasegen vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb
+.subckt phasegen vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po
 
 * -----------------------------------------------------------------------------
 * Level shifters
@@ -61,14 +61,26 @@ xme4   e1      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xme5   e2      rst_h  e1   vdda sg13_hv_pmos w=6u   l=0.4u
 xme6   p1e_i   p2_d   e2   vdda sg13_hv_pmos w=6u   l=0.4u
 
-* hold: not trk and not rst and not p1
+* hold: not trk and not rst and not p1 and not po
 * 1u/0.45u and 6u/0.4u: as above
 xmh1   p2_i    trk_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh2   p2_i    rst_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh3   p2_i    p1_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmh7   p2_i    po_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh4   h1      trk_h  vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmh5   h2      rst_h  h1   vdda sg13_hv_pmos w=6u   l=0.4u
-xmh6   p2_i    p1_d   h2   vdda sg13_hv_pmos w=6u   l=0.4u
+xmh6   h3      p1_d   h2   vdda sg13_hv_pmos w=6u   l=0.4u
+xmh8   p2_i    po_d   h3   vdda sg13_hv_pmos w=6u   l=0.4u
+
+* output reset: (trk or rst) and not p2, which is p1e_i or (rst and not p2_d)
+* in one gate, so po stays high where the reset hands over to track.
+* 1u/0.45u and 2u/0.45u in series to match the other pull-downs, 6u/0.4u pull-ups
+xmq1   po_i    p2_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmq2   po_i    trk_hb q1   vss  sg13_hv_nmos w=2u   l=0.45u
+xmq3   q1      rst_hb vss  vss  sg13_hv_nmos w=2u   l=0.45u
+xmq4   q2      p2_d   vdda vdda sg13_hv_pmos w=6u   l=0.4u
+xmq5   po_i    trk_hb q2   vdda sg13_hv_pmos w=6u   l=0.4u
+xmq6   po_i    rst_hb q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
 * 0.5u/2u and 1u/2u: slow pair that sets most of each gap, about 3 ns at typ
@@ -80,6 +92,10 @@ xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
 xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
 xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
 xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf9   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf10  po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf11  po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf12  po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
@@ -113,6 +129,8 @@ xmo8   p1e_n   p1e_i  o2   vdda sg13_hv_pmos w=4u   l=0.4u
 * 1u/0.45u and 2u/0.4u: unit inverter standing in for the NOR2 of p1
 xmo9   p2_n    p2_i   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmo10  p2_n    p2_i   vdda vdda sg13_hv_pmos w=2u   l=0.4u
+xmo11  po_n    po_i   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmo12  po_n    po_i   vdda vdda sg13_hv_pmos w=2u   l=0.4u
 
 * -----------------------------------------------------------------------------
 * Output drivers
@@ -148,6 +166,14 @@ xmp2e  p2      p2_c   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmp2f  p2      p2_c   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 xmp2g  p2b     p2_a   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmp2h  p2b     p2_a   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
+
+* po has no complement, since only NMOS take it.
+xmpoa  po_a    po_n   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmpob  po_a    po_n   vdda vdda sg13_hv_pmos w=3u   l=0.4u
+xmpoc  po_c    po_a   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmpod  po_c    po_a   vdda vdda sg13_hv_pmos w=3u   l=0.4u
+xmpoe  po      po_c   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
+xmpof  po      po_c   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 
 xmpra  prst_a  rst_hb vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmprb  prst_a  rst_hb vdda vdda sg13_hv_pmos w=3u   l=0.4u

@@ -37,6 +37,14 @@ test value-1 {the branch is 1.76e-3 of the unit and tau sets R} -body {
          [regexp -line {^rda1_5 \S+ \S+ \{1e-04/\(} $text]
 } -result {1 1}
 
+test root-1 {a top-level cap_cmim named as a root gets its own branches} -body {
+    set text [generate xdut xload -- $netlist]
+    list [llength [regexp -all -inline -line {^rda} $text]] \
+         [regexp -line {^\* xload$} $text] \
+         [regexp -line {^rda4_1 out da4_1 \{1e-08/\(1\.76e-3\*\(cap_carea\*20\+7\.2e-16\)\)\}$} $text] \
+         [regexp -line {^cda4_1 da4_1 0 } $text]
+} -result {20 1 1 1}
+
 test missing-1 {an unknown instance fails} -body {
     generate xnothing -- $netlist
 } -returnCodes error -match glob -result {*no top-level instance xnothing*}

@@ -6,9 +6,10 @@
 # Usage: tclsh tools/da_gen.tcl OUT.inc INSTANCE [INSTANCE ...] -- NETLIST ...
 #
 # Writes five series R-C branches (tau 10 ns to 100 us, each C = 1.76e-3 of the unit) across
-# every cap_cmim under each named top-level instance (xdut, say), by the flat node names that
-# ngspice gives the plates. The instances are read from the netlists' top-level lines (the
-# bench's include), so a plate on a port takes the net the port is wired to, down to ground.
+# every cap_cmim under each named top-level instance (xdut, say), or named itself, by the flat
+# node names that ngspice gives the plates. The instances are read from the netlists' top-level
+# lines (the bench's include), so a plate on a port takes the net the port is wired to, down to
+# ground.
 # The branch capacitance follows the corner's cap_carea, so one file serves every corner.
 
 # -----------------------------------------------------------------------------
@@ -45,23 +46,28 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 # Hierarchy walk
 # -----------------------------------------------------------------------------
 
+# A dummy with both plates on one net holds no charge and gets no branches.
+proc add_unit {name flat params} {
+    global units
+    if {![dict exists $params w] || ![dict exists $params l]} {
+        fail "$name has no w or l"
+    }
+    if {[lindex $flat 0] ne [lindex $flat 1]} {
+        lappend units [list $name {*}$flat [value_um [dict get $params w]] [value_um [dict get $params l]]]
+    }
+}
+
 # netmap maps each local net of a subcircuit to its flat name.
 proc walk {cell prefix netmap} {
-    global subcircuits ports units
+    global subcircuits ports
     foreach element $subcircuits($cell) {
         lassign $element name nodes model params
         if {$model eq "cap_cmim"} {
-            if {![dict exists $params w] || ![dict exists $params l]} {
-                fail "$prefix$name has no w or l"
-            }
             set flat {}
             foreach node $nodes {
                 lappend flat [flat_name $node $prefix $netmap]
             }
-            # A dummy with both plates on one net holds no charge and gets no branches.
-            if {[lindex $flat 0] ne [lindex $flat 1]} {
-                lappend units [list $prefix$name {*}$flat [value_um [dict get $params w]] [value_um [dict get $params l]]]
-            }
+            add_unit $prefix$name $flat $params
         } elseif {[info exists subcircuits($model)]} {
             if {[llength $nodes] != [llength $ports($model)]} {
                 fail "$prefix$name has [llength $nodes] nodes, $model has [llength $ports($model)] ports"
@@ -96,7 +102,15 @@ foreach root $roots {
     if {![dict exists $toplevel $instance]} {
         fail "no top-level instance $root in the netlists"
     }
-    lassign [dict get $toplevel $instance] nodes cell
+    lassign [dict get $toplevel $instance] nodes cell params
+    if {$cell eq "cap_cmim"} {
+        set flat {}
+        foreach node $nodes {
+            lappend flat [flat_name $node "" {}]
+        }
+        add_unit $instance $flat $params
+        continue
+    }
     if {![info exists subcircuits($cell)]} {
         fail "no .subckt $cell in the netlists"
     }

@@ -41,7 +41,7 @@ proc netlist_lines {path} {
 # -----------------------------------------------------------------------------
 
 # Fills subcircuits(CELL) with {name nodes model params} and ports(CELL), and returns the
-# file's top-level instances as a dict of name to {nodes model}.
+# file's top-level instances as a dict of name to {nodes model params}.
 proc read_netlist {path} {
     global subcircuits ports
     set toplevel {}
@@ -73,7 +73,7 @@ proc read_netlist {path} {
             if {$current ne ""} {
                 lappend subcircuits($current) [list $first {*}$wiring $params]
             } else {
-                dict set toplevel $first $wiring
+                dict set toplevel $first [list {*}$wiring $params]
             }
         }
     }

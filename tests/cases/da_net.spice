@@ -20,3 +20,4 @@ xd vss vss unit
 
 * Top level, as a bench's include writes it
 xdut 0 in out root
+xload out 0 cap_cmim w=5u l=4u

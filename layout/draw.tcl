@@ -1,0 +1,143 @@
+# =============================================================================
+# draw.tcl    drawing procedures shared by the leaf layouts
+# =============================================================================
+
+# -----------------------------------------------------------------------------
+# Shapes
+# -----------------------------------------------------------------------------
+
+file mkdir build/layout
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Centred box of a layer
+proc pad {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
+        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Horizontal rail on Metal3, returns its centre
+proc rail {name y x1 x2 {width 0.8}} {
+    set half [expr {$width / 2.0}]
+    rect m3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    return $y
+}
+
+# Ring of substrate ties, 0.6 wide, given by its outer edge
+proc ties {x1 y1 x2 y2} {
+    set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
+    lassign $inner u1 v1 u2 v2
+    foreach side [list "$x1 $y1 $x2 $v1" "$x1 $v2 $x2 $y2" "$x1 $y1 $u1 $y2" "$u2 $y1 $x2 $y2"] {
+        lassign $side a b c d
+        rect hvpsd $a $b $c $d
+        rect m1 $a $b $c $d
+        rect hvpsc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+    }
+}
+
+# Via stack from Metal3 up to TopMetal1 (m6) or TopMetal2 (m7) at one point
+proc stack {x y {upto m7}} {
+    pad via3 $x $y 1.2 1.2
+    pad m4 $x $y 1.6 1.6
+    pad via4 $x $y 1.2 1.2
+    pad m5 $x $y 3.0 3.0
+    pad via5 $x $y 1.4 1.4
+    pad m6 $x $y 3.0 3.0
+    if {$upto eq "m7"} {
+        pad via6 $x $y 2.0 2.0
+    }
+}
+
+# -----------------------------------------------------------------------------
+# Devices
+# -----------------------------------------------------------------------------
+
+# Each MOS is the kit generator's own cell, nf fingers of w each. The even
+# contacts (D0, D2, ...) are strapped on Metal2 to the rail at yeven and the odd
+# ones to the rail at yodd, on opposite sides of the device. The gate leaves on
+# the east end (side 1) or, in a mirrored cell, the west end (side -1).
+proc mos {top name kind w l nf x y yeven yodd ygate side {extra {}}} {
+    set cell ${top}_$name
+    load $cell
+    box values 0 0 0 0
+    set params [dict merge [sg13g2::${kind}_defaults] \
+        [dict create w $w l $l nf $nf conn_gates 1 viagate 0] $extra]
+    sg13g2::${kind}_draw $params
+    load $top
+    if {$side > 0} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um h
+    }
+
+    set pitch [expr {$l + 0.38}]
+    set contacts {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend contacts [expr {$x + $side * ($k - $nf / 2.0) * $pitch}]
+    }
+
+    # Source and drain fingers
+    set top_edge [expr {$y + $w / 2.0 - 0.2}]
+    set bottom_edge [expr {$y - $w / 2.0 + 0.2}]
+    foreach {parity yrail} [list 0 $yeven 1 $yodd] {
+        set xs {}
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set xc [lindex $contacts $k]
+            lappend xs $xc
+            if {$yrail > $y} {
+                rect m2 [expr {$xc - 0.1}] $bottom_edge [expr {$xc + 0.1}] [expr {$yrail + 0.2}]
+            } else {
+                rect m2 [expr {$xc - 0.1}] [expr {$yrail - 0.2}] [expr {$xc + 0.1}] $top_edge
+            }
+        }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+        set xb [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+        rect via2 $xa [expr {$yrail - 0.2}] $xb [expr {$yrail + 0.2}]
+    }
+
+    # Gate
+    set xend [lindex $contacts end]
+    set xg [expr {$xend + $side * 0.6}]
+    if {$ygate < $y} {
+        set ys [expr {$y - $w / 2.0 - 0.22}]
+    } else {
+        set ys [expr {$y + $w / 2.0 + 0.22}]
+    }
+    rect m1 [expr {min($x, $xg)}] [expr {$ys - 0.105}] [expr {max($x, $xg)}] [expr {$ys + 0.105}]
+    pad via1 $xg $ys 0.3 0.3
+    rect m2 [expr {$xg - 0.15}] [expr {min($ys, $ygate) - 0.15}] \
+        [expr {$xg + 0.15}] [expr {max($ys, $ygate) + 0.15}]
+    pad via2 $xg $ygate 0.3 0.4
+    return $contacts
+}
+
+# PMOS in a well ring of its own, tied from the outer corner to the rail at ybody
+proc pmos {top name w l nf x y yeven yodd ygate ybody {side 1}} {
+    mos $top $name sg13_hv_pmos $w $l $nf $x $y $yeven $yodd $ygate $side \
+        {guard 1 set_x_to_guard 1.2 set_y_to_guard 1.0}
+    set xw [expr {$x - $side * ($nf / 2.0 * ($l + 0.38) + 1.35)}]
+    set yw [expr {$y + ($ybody > $y ? 1 : -1) * ($w / 2.0 + 1.37)}]
+    pad via1 $xw $yw 0.3 0.3
+    rect m2 [expr {$xw - 0.15}] [expr {min($yw, $ybody) - 0.2}] [expr {$xw + 0.15}] [expr {max($yw, $ybody) + 0.2}]
+    pad via2 $xw $ybody 0.3 0.4
+}
+
+# Square cap_cmim cell, placed later by its centre
+proc capacitor {top cell size} {
+    load $cell
+    box values 0 0 0 0
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create w $size l $size]]
+    load $top
+    return $cell
+}
