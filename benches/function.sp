@@ -4,81 +4,5 @@
 * function.sp    whole-circuit conversion-mode accuracy
 * =============================================================================
 
-.include th_bench.inc
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-
-* ----------------------------------------------------------------------------
-* Input levels
-* ----------------------------------------------------------------------------
-* Hold k starts at k us; its level (differential) is set 440 ns earlier, in track:
-* +0.9, -0.9, +0.45, -0.675, +0.8, -0.3, +0.6, -0.85 V.
-vsp vsp 0 pwl(0 1.65 1.56u 1.65 1.561u 0.75 2.56u 0.75 2.561u 1.425 3.56u 1.425 3.561u 0.8625
-+ 4.56u 0.8625 4.561u 1.6 5.56u 1.6 5.561u 1.05 6.56u 1.05 6.561u 1.5 7.56u 1.5 7.561u 0.775)
-vsn vsn 0 pwl(0 0.75 1.56u 0.75 1.561u 1.65 2.56u 1.65 2.561u 0.975 3.56u 0.975 3.561u 1.5375
-+ 4.56u 1.5375 4.561u 0.8 5.56u 0.8 5.561u 1.35 6.56u 1.35 6.561u 0.9 7.56u 0.9 7.561u 1.625)
-
-* ----------------------------------------------------------------------------
-* Clocks and logic
-* ----------------------------------------------------------------------------
-* clk_s is high (track) from the start, then falls at every whole microsecond for a 550 ns hold.
-vclks  clk_s_src 0 pulse({vddd} 0 1u 1n 1n 549n 1u)
-vclk   clk_src   0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
-vrst   rst_n_src 0 pwl(0 0 120n 0 121n {vddd})
-vmode  mode_src  0 0
-vstart start_src 0 0
-vts3 ts3 0 0
-vts2 ts2 0 0
-vts1 ts1 0 0
-vts0 ts0 0 {vddd}
-vth9 th9 0 0
-vth8 th8 0 0
-vth7 th7 0 0
-vth6 th6 0 0
-vth5 th5 0 0
-vth4 th4 0 0
-vth3 th3 0 {vddd}
-vth2 th2 0 0
-vth1 th1 0 0
-vth0 th0 0 0
-
-* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
-vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
-vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
-vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
-vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
-
-.control
-save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn) v(xload.botp) v(xload.botn)
-tran 2n 8.6u
-let vin = v(vsp) - v(vsn)
-let vout = v(outp) - v(outn)
-let vsar = v(xload.topp) - v(xload.botp) - v(xload.topn) + v(xload.botn)
-
-let held_worst = 0
-let sar_worst = 0
-let k = 1
-while k lt 9
-  let tsample = k*1e-6
-  let tread = tsample + 500e-9
-  let tcapture = tsample + 528e-9
-  meas tran sampled find vin at=$&tsample
-  meas tran held find vout at=$&tread
-  meas tran captured find vsar at=$&tcapture
-  let held_error = abs(held - sampled)
-  let sar_error = abs(captured - sampled)
-  if held_error gt held_worst
-    let held_worst = held_error
-  end
-  if sar_error gt sar_worst
-    let sar_worst = sar_error
-  end
-  let k = k + 1
-end
-
-* The SAR's capture is judged on its own, so a late SAR switch that sees the output reset
-* shows even when the held output is right.
-let max_err_mv = held_worst*1e3
-let sar_err_mv = sar_worst*1e3
-print max_err_mv sar_err_mv
-.endc
+.include function.inc
 .end

@@ -16,9 +16,11 @@ vlog   vddd    0     {vddd}
 * Logic drivers
 * -----------------------------------------------------------------------------
 
-* Three tracks of 450 ns, the third cut short by a reset, and one test-mode window
+* Four tracks of 450 ns, the third cut short by a reset. A second reset starts in the third
+* hold and ends 100 ns into the fourth track, as the sequencer leaves its test-mode reset.
 vtrk   trk_s   0     pulse(0 {vddd} 50n 1n 1n 449n 1u)
-vrst   rst_s   0     pulse(0 {vddd} 2.2u 1n 1n 199n 10u)
+vrst   rst_s   0     pwl(0 0 2.2u 0 2.201u {vddd} 2.4u {vddd} 2.401u 0
++                        2.7u 0 2.701u {vddd} 3.15u {vddd} 3.151u 0)
 vtmx   tmx_s   0     pulse(0 {vddd} 0.3u 1n 1n 1.399u 10u)
 rtrk   trk_s   trk_b 50
 rrst   rst_s   rst_b 50
@@ -31,7 +33,7 @@ xbtmx  tmx     tmx_b vddd  0  sg13g2_buf_2
 * Device under test and switch-gate loads
 * -----------------------------------------------------------------------------
 
-xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb phasegen
+xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po phasegen
 
 cl1    p1      0     0.5p
 cl2    p1b     0     0.5p
@@ -43,34 +45,66 @@ cl7    prst    0     0.5p
 cl8    prstb   0     0.5p
 cl9    ptm     0     0.5p
 cl10   ptmb    0     0.5p
+cl11   po      0     0.5p
 
 * -----------------------------------------------------------------------------
 * Analysis and figures
 * -----------------------------------------------------------------------------
 
 .control
-tran 0.2n 3.2u
+tran 0.2n 3.7u
 
 let half = v(vdda)[0] / 2
 let low  = v(vdda)[0] * 0.1
 let high = v(vdda)[0] * 0.9
 
+* The top-plate PMOS has its source and n-well on vcm, so it conducts only while p1eb is below
+* vcm - |Vtp|. 0.7 V takes the smallest |Vtp| of the corners (0.5 V at ff_hot), the latest
+* opening and the earliest closing.
+let vtp_edge = 0.7
+
 * Sampling edge of the second track and the following return to track
-meas tran t_p1e_fall when v(p1e)=$&half fall=1 td=1.2u
-meas tran t_p1_fall  when v(p1)=$&half  fall=1 td=1.2u
-meas tran t_p2_rise  when v(p2)=$&half  rise=1 td=1.2u
-meas tran t_p2_fall  when v(p2)=$&half  fall=1 td=1.2u
-meas tran t_p1_rise  when v(p1)=$&half  rise=1 td=1.6u
-meas tran t_p1e_rise when v(p1e)=$&half rise=1 td=1.6u
-let lead_p1e_ns = 1e9 * (t_p1_fall - t_p1e_fall)
+meas tran t_p1eb_rise when v(p1eb)=$&vtp_edge rise=1 td=1.2u
+meas tran t_p1_fall   when v(p1)=$&half     fall=1 td=1.2u
+meas tran t_po_fall   when v(po)=$&half     fall=1 td=1.2u
+meas tran t_p2_rise   when v(p2)=$&half     rise=1 td=1.2u
+meas tran t_p2_fall   when v(p2)=$&half     fall=1 td=1.2u
+meas tran t_p1_rise   when v(p1)=$&half     rise=1 td=1.6u
+meas tran t_po_rise   when v(po)=$&half     rise=1 td=1.6u
+meas tran t_p1eb_fall when v(p1eb)=$&vtp_edge fall=1 td=1.6u
+let lead_p1e_ns = 1e9 * (t_p1_fall - t_p1eb_rise)
 let gap_12_ns   = 1e9 * (t_p2_rise - t_p1_fall)
+let gap_o2_ns   = 1e9 * (t_p2_rise - t_po_fall)
 let gap_21_ns   = 1e9 * (t_p1_rise - t_p2_fall)
-let gap_2e_ns   = 1e9 * (t_p1e_rise - t_p2_fall)
-print lead_p1e_ns gap_12_ns gap_21_ns gap_2e_ns
+let gap_2o_ns   = 1e9 * (t_po_rise - t_p2_fall)
+let gap_2e_ns   = 1e9 * (t_p1eb_fall - t_p2_fall)
+print lead_p1e_ns gap_12_ns gap_o2_ns gap_21_ns gap_2o_ns gap_2e_ns
+
+* Reset entered from hold: p2 falls before po rises
+meas tran t_p2_rst_fall when v(p2)=$&half fall=1 td=2.69u
+meas tran t_po_rst_rise when v(po)=$&half rise=1 td=2.69u
+let gap_2o_reset_ns = 1e9 * (t_po_rst_rise - t_p2_rst_fall)
+print gap_2o_reset_ns
+
+let gap_min_ns = gap_12_ns
+let gap_max_ns = gap_12_ns
+foreach gap gap_o2_ns gap_21_ns gap_2o_ns gap_2e_ns gap_2o_reset_ns
+  if $gap lt gap_min_ns
+    let gap_min_ns = $gap
+  end
+  if $gap gt gap_max_ns
+    let gap_max_ns = $gap
+  end
+end
+print gap_min_ns gap_max_ns
+
+* Reset exit with trk high: po stays up from the reset into the track
+meas tran po_exit_min_v min v(po) from=2.75u to=3.45u
+print po_exit_min_v
 
 * Slowest 10-90 % edge of any output
 let edge_max_ns = 0
-foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb
+foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po
   meas tran t_r trig v({$out}) val=$&low rise=1 td=0.2u targ v({$out}) val=$&high rise=1 td=0.2u
   meas tran t_f trig v({$out}) val=$&high fall=1 td=0.2u targ v({$out}) val=$&low fall=1 td=0.2u
   if 1e9 * t_r gt edge_max_ns
@@ -82,12 +116,14 @@ foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb
 end
 print edge_max_ns
 
-* Any time with the hold phase and a track phase both above half supply
-let both = (v(p1) gt half) * (v(p2) gt half) + (v(p1e) gt half) * (v(p2) gt half)
+* Any time with the hold phase and a track phase both on: p1, po above half supply, or the
+* top-plate PMOS conducting
+let both = (v(p1) gt half) * (v(p2) gt half) + (v(po) gt half) * (v(p2) gt half)
+let both = both + (v(p1eb) lt vtp_edge) * (v(p2) gt half)
 let overlap = vecmax(both) gt 0
 print overlap
 
-* Reset in mid-track must hold every sampling phase low
+* Reset in mid-track must hold the input switch and the flip open
 meas tran rst_p1  max v(p1)  from=2.23u to=2.4u
 meas tran rst_p1e max v(p1e) from=2.23u to=2.4u
 meas tran rst_p2  max v(p2)  from=2.23u to=2.4u

@@ -27,10 +27,4 @@ xms3  st    vss   vdda  vdda  sg13_hv_pmos w=0.3u l=80u       $ 0.3u/80u: weak p
 xms2  st    n1    vss   vss   sg13_hv_nmos w=4u   l=1u        $ 4u/1u: holds st near 30 mV once the core runs
 xms1  pb    st    vss   vss   sg13_hv_nmos w=1u   l=4u        $ 1u/4u: weak kick, no supply current overshoot
 
-* -----------------------------------------------------------------------------
-* Wire loads
-* -----------------------------------------------------------------------------
-xcw1  ibias vss   cparasitic c=20f                            $ route to holdamp
-xcw2  pb    vss   cparasitic c=5f
-
 .ends bias

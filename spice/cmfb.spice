@@ -37,10 +37,4 @@ xmhpp  sensp  p2b    outp   vdda   sg13_hv_pmos w=8u   l=0.4u  ng=1
 xmhnn  sensn  p2     outn   vss    sg13_hv_nmos w=4u   l=0.45u ng=1
 xmhnp  sensn  p2b    outn   vdda   sg13_hv_pmos w=8u   l=0.4u  ng=1
 
-* -----------------------------------------------------------------------------
-* Estimated wire loads
-* -----------------------------------------------------------------------------
-
-xcwc   cmc    vss    cparasitic c=10f
-
 .ends cmfb

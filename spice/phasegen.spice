@@ -61,16 +61,17 @@ xme4   e1      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xme5   e2      rst_h  e1   vdda sg13_hv_pmos w=6u   l=0.4u
 xme6   p1e_i   p2_d   e2   vdda sg13_hv_pmos w=6u   l=0.4u
 
-* hold: not trk and not rst and not p1 and not po
+* hold: not trk and not rst and not po
+* p2 waits on po alone. po is high whenever p1 is and falls through the same NOR2 and
+* drivers with the heavier load, and a fourth series PMOS here left the operating point of
+* the track and reset states unsolvable.
 * 1u/0.45u and 6u/0.4u: as above
 xmh1   p2_i    trk_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh2   p2_i    rst_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmh3   p2_i    p1_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmh7   p2_i    po_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmh3   p2_i    po_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh4   h1      trk_h  vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmh5   h2      rst_h  h1   vdda sg13_hv_pmos w=6u   l=0.4u
-xmh6   h3      p1_d   h2   vdda sg13_hv_pmos w=6u   l=0.4u
-xmh8   p2_i    po_d   h3   vdda sg13_hv_pmos w=6u   l=0.4u
+xmh6   p2_i    po_d   h2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * output reset: (trk or rst) and not p2, which is p1e_i or (rst and not p2_d)
 * in one gate, so po stays high where the reset hands over to track.
@@ -78,24 +79,22 @@ xmh8   p2_i    po_d   h3   vdda sg13_hv_pmos w=6u   l=0.4u
 xmq1   po_i    p2_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmq2   po_i    trk_hb q1   vss  sg13_hv_nmos w=2u   l=0.45u
 xmq3   q1      rst_hb vss  vss  sg13_hv_nmos w=2u   l=0.45u
-xmq4   q2      p2_d   vdda vdda sg13_hv_pmos w=6u   l=0.4u
-xmq5   po_i    trk_hb q2   vdda sg13_hv_pmos w=6u   l=0.4u
-xmq6   po_i    rst_hb q2   vdda sg13_hv_pmos w=6u   l=0.4u
+* The parallel pair sits at vdda: with p2_d next to vdda the test-mode idle state (rst high,
+* trk low) had no operating point in ngspice.
+xmq4   q2      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
+xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
+xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
 * 0.5u/2u and 1u/2u: slow pair that sets most of each gap, about 3 ns at typ
-xmf1   p1_f    p1     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf2   p1_f    p1     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf3   p1_d    p1_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf4   p1_d    p1_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf1   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf2   po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf3   po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf4   po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
 xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
 xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
 xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf9   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf10  po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf11  po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf12  po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
@@ -129,8 +128,13 @@ xmo8   p1e_n   p1e_i  o2   vdda sg13_hv_pmos w=4u   l=0.4u
 * 1u/0.45u and 2u/0.4u: unit inverter standing in for the NOR2 of p1
 xmo9   p2_n    p2_i   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmo10  p2_n    p2_i   vdda vdda sg13_hv_pmos w=2u   l=0.4u
+
+* po = po_i or d4, so the output reset opens with p1, not with p1e
+* 1u/0.45u and 4u/0.4u: copy of the NOR2 of p1
 xmo11  po_n    po_i   vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmo12  po_n    po_i   vdda vdda sg13_hv_pmos w=2u   l=0.4u
+xmo12  po_n    d4     vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmo13  o3      d4     vdda vdda sg13_hv_pmos w=4u   l=0.4u
+xmo14  po_n    po_i   o3   vdda sg13_hv_pmos w=4u   l=0.4u
 
 * -----------------------------------------------------------------------------
 * Output drivers

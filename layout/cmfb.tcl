@@ -1,0 +1,170 @@
+# =============================================================================
+# cmfb.tcl    layout of the switched-capacitor common-mode feedback
+# =============================================================================
+
+source layout/draw.tcl
+
+load cmfb
+set unit [capacitor cmfb cmfb_unit 12.85]
+
+# -----------------------------------------------------------------------------
+# Array: 4 x 4 units, 2 x 2 core inside a ring of dummies
+# -----------------------------------------------------------------------------
+
+# Core pattern by row, bottom row first: p for sensp, n for sensn.
+set pitch 17.0
+set core {{n p} {p n}}
+proc colx {c} {return [expr {($c - 1.5) * $::pitch}]}
+proc rowy {r} {return [expr {($r + 0.5) * $::pitch}]}
+
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        getcell $unit child 0 0 parent [colx $c]um [rowy $r]um
+    }
+}
+
+# Dummy plates joined on Metal5 and TopMetal1, with a TopVia1 in every gap
+set ring {}
+for {set k 0} {$k < 3} {incr k} {
+    set next [expr {$k + 1}]
+    lappend ring [list $k 0 $next 0] [list $k 3 $next 3] [list 0 $k 0 $next] [list 3 $k 3 $next]
+}
+foreach link $ring {
+    lassign $link c1 r1 c2 r2
+    set xa [colx $c1]
+    set ya [rowy $r1]
+    set xb [colx $c2]
+    set yb [rowy $r2]
+    if {$r1 == $r2} {
+        rect m5 [expr {$xa + 6.0}] [expr {$ya - 2.0}] [expr {$xb - 6.0}] [expr {$ya + 2.0}]
+        rect m6 [expr {$xa + 5.5}] [expr {$ya - 2.0}] [expr {$xb - 5.5}] [expr {$ya + 2.0}]
+    } else {
+        rect m5 [expr {$xa - 2.0}] [expr {$ya + 6.0}] [expr {$xa + 2.0}] [expr {$yb - 6.0}]
+        rect m6 [expr {$xa - 2.0}] [expr {$ya + 5.5}] [expr {$xa + 2.0}] [expr {$yb - 5.5}]
+    }
+    pad via5 [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] 1.4 1.4
+}
+
+# -----------------------------------------------------------------------------
+# Plate wiring
+# -----------------------------------------------------------------------------
+
+# Top plates (cmc) on TopMetal2, one strap a core row, joined on the axis
+foreach r {1 2} {
+    set y [rowy $r]
+    rect m7 [expr {[colx 1] - 1.5}] [expr {$y - 1.5}] [expr {[colx 2] + 1.5}] [expr {$y + 1.5}]
+    foreach c {1 2} {
+        pad via6 [colx $c] $y 2.0 2.0
+    }
+}
+
+# Bottom plates on Metal4 straps, gathered by a trunk over each dummy column,
+# side p on the west and side n on the east. The straps of the lower core row
+# cross under the other side's unit, so they sit 3 um off the row centre, one
+# north and one south. The upper straps stay on the centre to keep both sides'
+# Metal4 mirror images of each other.
+set ysense -1.0
+set ystrap [expr {[rowy 2] + 1.0}]
+#      side  trunk  row  offset
+set straps {
+       p     0      1     3.0
+       p     0      2     0.0
+       n     3      1    -3.0
+       n     3      2     0.0
+}
+foreach {side trunk r offset} $straps {
+    set xt [colx $trunk]
+    set y [expr {[rowy $r] + $offset}]
+    set c [expr {[lsearch [lindex $core [expr {$r - 1}]] $side] + 1}]
+    rect m4 [expr {min($xt, [colx $c]) - 1.0}] [expr {$y - 1.0}] [expr {max($xt, [colx $c]) + 1.0}] [expr {$y + 1.0}]
+    pad via4 [colx $c] $y 1.2 1.2
+}
+foreach trunk {0 3} {
+    set xt [colx $trunk]
+    rect m4 [expr {$xt - 1.0}] [expr {$ysense - 1.0}] [expr {$xt + 1.0}] $ystrap
+    pad via3 $xt $ysense 1.2 1.2
+}
+
+# Top plates down to Metal3 on the axis
+rect m7 -1.5 [expr {$ysense - 1.5}] 1.5 [expr {[rowy 2] + 1.5}]
+stack 0 $ysense
+
+# -----------------------------------------------------------------------------
+# Rails
+# -----------------------------------------------------------------------------
+
+set xedge 34.0
+rail sensp $ysense -$xedge -3.0 3.0
+rail cmc   $ysense -2.0 2.0 3.0
+rail sensn $ysense 3.0 $xedge 3.0
+
+set yout -16.0
+rail outp $yout -$xedge -1.0
+rail outn $yout 1.0 $xedge
+
+set rails [dict create \
+    vcm   -17.6   ncmref -19.2   po   -20.8   p2   -22.4 \
+    p2b   -24.0   vdda   -25.6   vss  -27.2]
+dict for {name y} $rails {
+    rail $name $y -$xedge $xedge
+}
+set yvss [dict get $rails vss]
+
+# -----------------------------------------------------------------------------
+# Switches in one row, mirrored about the axis
+# -----------------------------------------------------------------------------
+
+set ydev -9.0
+mos cmfb xmrc sg13_hv_nmos 2 0.45 1 0.0 $ydev $ysense \
+    [dict get $rails ncmref] [dict get $rails po] 1
+
+foreach s {1 -1} {
+    set suffix [expr {$s > 0 ? "p" : "n"}]
+    mos cmfb xmrs$suffix sg13_hv_nmos 2 0.45 1 [expr {-$s * 4.5}] $ydev $ysense \
+        [dict get $rails vcm] [dict get $rails po] $s
+    mos cmfb xmh${suffix}n sg13_hv_nmos 4 0.45 1 [expr {-$s * 8.5}] $ydev $ysense \
+        $yout [dict get $rails p2] $s
+    pmos cmfb xmh${suffix}p 8 0.4 1 [expr {-$s * 14.7}] $ydev $ysense \
+        $yout [dict get $rails p2b] [dict get $rails vdda] $s
+}
+
+# Tie ring around the NMOS, tied to vss at both lower corners
+ties -10.6 [expr {$ydev - 3.9}] 10.6 [expr {$ydev + 3.9}]
+foreach s {1 -1} {
+    set xc [expr {-$s * 10.3}]
+    set yc [expr {$ydev - 3.6}]
+    pad via1 $xc $yc 0.3 0.3
+    rect m2 [expr {$xc - 0.15}] [expr {$yvss - 0.2}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+    pad via2 $xc $yvss 0.3 0.4
+}
+
+# -----------------------------------------------------------------------------
+# Dummies to vss through the gaps beside the axis
+# -----------------------------------------------------------------------------
+
+foreach x [list [expr {-$pitch}] $pitch] {
+    rect m5 [expr {$x - 0.8}] [expr {$yvss - 0.6}] [expr {$x + 0.8}] [expr {[rowy 0] - 2.0}]
+    pad via4 $x $yvss 1.2 1.2
+    pad m4 $x $yvss 1.6 1.6
+    pad via3 $x $yvss 1.2 1.2
+}
+
+# -----------------------------------------------------------------------------
+# Ports and named inner nets
+# -----------------------------------------------------------------------------
+
+dict for {name y} $rails {
+    pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
+}
+pin outp m3 -$xedge [expr {$yout - 0.4}] [expr {-$xedge + 1.0}] [expr {$yout + 0.4}]
+pin outn m3 [expr {$xedge - 1.0}] [expr {$yout - 0.4}] $xedge [expr {$yout + 0.4}]
+pin cmc m3 -1.0 [expr {$ysense - 1.5}] 1.0 [expr {$ysense + 1.5}]
+
+foreach {name x1 x2} [list sensp -$xedge [expr {-$xedge + 1.0}] sensn [expr {$xedge - 1.0}] $xedge] {
+    box values ${x1}um [expr {$ysense - 1.5}]um ${x2}um [expr {$ysense + 1.5}]um
+    label $name c m3
+}
+
+gds write build/layout/cmfb.gds
+
+quit -noprompt
