@@ -34,7 +34,7 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # Absorption branches
 # -----------------------------------------------------------------------------
 da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_model_hold.inc \
-    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc
+    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc benches/stress_probe.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
 
@@ -72,6 +72,10 @@ benches/da_pm.inc: $(DA_GEN) $(PM_NETLIST) benches/pm.inc
 # The bootswitch bench loads each switch with a cap_cmim of its own.
 benches/da_bootswitch.inc: $(DA_GEN) spice/bootswitch.spice benches/bootswitch.sp
 	$(TCLSH) tools/da_gen.tcl $@ xduta xdutb xcsa xcsb -- spice/bootswitch.spice benches/bootswitch.sp
+
+# The stress probe reads every sg13_hv device of the whole circuit.
+benches/stress_probe.inc: tools/stress_gen.tcl tools/netlist.tcl $(NETLIST) benches/th_bench.inc
+	$(TCLSH) tools/stress_gen.tcl $@ xdut -- $(NETLIST) benches/th_bench.inc
 
 # -----------------------------------------------------------------------------
 # Named nets of the drawn leaves
@@ -122,6 +126,35 @@ CROSSINGS_OUT ?= $(BUILD)/crossings/runs
 .PHONY: crossings
 crossings: rtl
 	$(TCLSH) tools/crossings.tcl --out $(CROSSINGS_OUT)
+
+# -----------------------------------------------------------------------------
+# Reset from the railed state, outside CI
+# -----------------------------------------------------------------------------
+# A copy of the tree with tests/cases/reset_rail.patch (1 mV of offset, outputs railed at the
+# start, a 20 us reset) runs the tan d bench beside the unpatched tree, both on schematics.
+RAIL_OUT    ?= $(BUILD)/reset_rail
+RAIL_CORNER ?= ss_cold
+
+.PHONY: reset-rail
+reset-rail: rtl da
+	rm -rf $(RAIL_OUT)
+	mkdir -p $(RAIL_OUT)/copy
+	git ls-files -z | tar --null -cf - -T - | tar -xf - -C $(RAIL_OUT)/copy
+	cd $(RAIL_OUT)/copy && patch -s -p1 < tests/cases/reset_rail.patch
+	$(MAKE) --no-print-directory -C $(RAIL_OUT)/copy rtl da
+	cd $(RAIL_OUT)/copy && signoff sim signoff/polder-hold.toml tand --corner $(RAIL_CORNER) --schematic \
+	    --out $(abspath $(RAIL_OUT))/railed
+	signoff sim $(CONFIG) tand --corner $(RAIL_CORNER) --schematic --out $(RAIL_OUT)/reference
+
+# -----------------------------------------------------------------------------
+# Device stress, outside CI
+# -----------------------------------------------------------------------------
+# Every device's voltages at ff_cold, the highest supply with the fastest edges.
+STRESS_CORNER ?= ff_cold
+
+.PHONY: stress
+stress: all
+	signoff sim tools/stress.toml stress --corner $(STRESS_CORNER) --schematic --out $(BUILD)/stress
 
 # -----------------------------------------------------------------------------
 # Tester's commands

@@ -89,27 +89,21 @@ foreach side {p n} {
 # -----------------------------------------------------------------------------
 
 set xedge 56.0
-set yvss_n   [rail vss  70.0 -$xedge $xedge]
-set yprst_n  [rail prst 71.6 -$xedge $xedge]
-set yp1e     [rail p1e  73.2 -$xedge $xedge]
-set yvcm_n   [rail vcm  74.8 -$xedge $xedge]
+set yvss_n   [rail vss   70.0 -$xedge $xedge]
+set yprstb   [rail prstb 71.6 -$xedge $xedge]
+set yp1eb    [rail p1eb  73.2 -$xedge $xedge]
+set yvcm_n   [rail vcm   74.8 -$xedge $xedge]
 set ysum 87.5
 rail sump $ysum -$xedge -1.0 3.0
 rail sumn $ysum 1.0 $xedge 3.0
 set yn 80.6
 
+# Only PMOS touch the summing nodes, each in a well ring of its own tied to vcm, so the north
+# side has no N+ outside a well and needs no substrate ties.
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
-    mos caparray xmt$suffix  sg13_hv_nmos 5 0.45 2 [expr {-$s * 30.0}] $yn $ysum $yvcm_n $yp1e $s
-    mos caparray xmzt$suffix sg13_hv_nmos 4 0.45 1 [expr {-$s * 24.0}] $yn $ysum $yvcm_n $yprst_n $s
-
-    # Tie ring around the pair
-    set xo [expr {-$s * 34.0}]
-    set xi [expr {-$s * 20.8}]
-    ties [expr {min($xo, $xi)}] 76.2 [expr {max($xo, $xi)}] 85.0
-    pad via1 [expr {$xo + $s * 0.3}] 76.5 0.3 0.3
-    rect m2 [expr {$xo + $s * 0.3 - 0.15}] [expr {$yvss_n - 0.2}] [expr {$xo + $s * 0.3 + 0.15}] 76.65
-    pad via2 [expr {$xo + $s * 0.3}] $yvss_n 0.3 0.4
+    pmos caparray xmt$suffix  5 0.45 4 [expr {-$s * 32.0}] $yn $ysum $yvcm_n $yp1eb  $yvcm_n $s
+    pmos caparray xmzt$suffix 4 0.45 1 [expr {-$s * 23.0}] $yn $ysum $yvcm_n $yprstb $yvcm_n $s
 
     # Top-plate trunk down to the rail
     set xt [colx [expr {$s > 0 ? 0 : 5}]]
@@ -129,7 +123,7 @@ set yout_lo  -19.5
 set yvcm_s   [rail vcm  -21.1 -$xedge $xedge]
 set yp2      [rail p2   -22.7 -$xedge $xedge]
 set yp2b     [rail p2b  -24.3 -$xedge $xedge]
-set yp1      [rail p1   -25.9 -$xedge $xedge]
+set ypo      [rail po   -25.9 -$xedge $xedge]
 set yprst_s  [rail prst -27.5 -$xedge $xedge]
 set yvdda    [rail vdda -29.1 -$xedge $xedge]
 set yvss_s   [rail vss  -30.7 -$xedge $xedge]
@@ -146,7 +140,7 @@ foreach s {1 -1} {
     pmos caparray $flipp 10 0.4 4 [expr {-$s * 46.0}] $ys $ybp $yout_lo $yp2b $yvdda $s
     mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 36.0}] $ys $ybp $yout_lo $yp2 $s
     mos caparray xmzb$suffix sg13_hv_nmos 4 0.45 1 [expr {-$s * 31.0}] $ys $ybp $yvcm_s $yprst_s $s
-    mos caparray xmr$suffix sg13_hv_nmos 5 0.45 6 [expr {-$s * 22.0}] $ys $yout_hi $yvcm_s $yp1 $s
+    mos caparray xmr$suffix sg13_hv_nmos 5 0.45 6 [expr {-$s * 22.0}] $ys $yout_hi $yvcm_s $ypo $s
 
     # Tie ring around the NMOS
     set xo [expr {-$s * 39.0}]
@@ -169,16 +163,14 @@ foreach s {1 -1} {
 }
 
 # -----------------------------------------------------------------------------
-# North to south: vcm and prst on Metal4 beside the array, vss through the dummies
+# North to south: vcm on Metal4 beside the array, vss through the dummies
 # -----------------------------------------------------------------------------
 
 foreach s {1 -1} {
-    foreach {net x yn_rail ys_rail} [list vcm 53.0 $yvcm_n $yvcm_s prst 54.6 $yprst_n $yprst_s] {
-        set xv [expr {-$s * $x}]
-        rect m4 [expr {$xv - 0.4}] [expr {$ys_rail - 0.4}] [expr {$xv + 0.4}] [expr {$yn_rail + 0.4}]
-        pad via3 $xv $yn_rail 0.6 0.6
-        pad via3 $xv $ys_rail 0.6 0.6
-    }
+    set xv [expr {-$s * 53.0}]
+    rect m4 [expr {$xv - 0.4}] [expr {$yvcm_s - 0.4}] [expr {$xv + 0.4}] [expr {$yvcm_n + 0.4}]
+    pad via3 $xv $yvcm_n 0.6 0.6
+    pad via3 $xv $yvcm_s 0.6 0.6
 }
 foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss_n \
                            [expr {$yvss_s - 0.6}] [expr {[rowy 0] - 2.0}] $yvss_s] {
@@ -192,8 +184,8 @@ foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss
 # Ports
 # -----------------------------------------------------------------------------
 
-foreach {name y} [list vss $yvss_n prst $yprst_n p1e $yp1e vcm $yvcm_n \
-                      vcm $yvcm_s p2 $yp2 p2b $yp2b p1 $yp1 vdda $yvdda] {
+foreach {name y} [list vss $yvss_n prstb $yprstb p1eb $yp1eb vcm $yvcm_n \
+                      vcm $yvcm_s p2 $yp2 p2b $yp2b po $ypo prst $yprst_s vdda $yvdda] {
     pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
 }
 pin sump m3 -$xedge [expr {$ysum - 1.5}] [expr {-$xedge + 1.0}] [expr {$ysum + 1.5}]

@@ -167,7 +167,7 @@ module th_model #(
     // -------------------------------------------------------------------------
     // Update on every input change and on every read
     // -------------------------------------------------------------------------
-    // Held output, reset to vcm outside hold
+    // Held output, and vcm outside hold, where po (p1 or prst) closes the output reset
     task automatic drive(input real now);
         real diff;
         if (phase == HOLD) begin

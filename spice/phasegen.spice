@@ -53,19 +53,19 @@ xmmb2  tmx_hb  tmx_l  vdda vdda sg13_hv_pmos w=2u   l=0.4u
 * -----------------------------------------------------------------------------
 
 * early track: trk and not rst and not p2
-* 1u/0.45u pull-downs, 6u/0.4u series pull-ups to match them
+* 1u/0.45u pull-downs; 10u/0.4u series pull-ups, so p1 rises after p2 as soon as po does
 xme1   p1e_i   trk_hb vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xme2   p1e_i   rst_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xme3   p1e_i   p2_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xme4   e1      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
-xme5   e2      rst_h  e1   vdda sg13_hv_pmos w=6u   l=0.4u
-xme6   p1e_i   p2_d   e2   vdda sg13_hv_pmos w=6u   l=0.4u
+xme4   e1      trk_hb vdda vdda sg13_hv_pmos w=10u  l=0.4u
+xme5   e2      rst_h  e1   vdda sg13_hv_pmos w=10u  l=0.4u
+xme6   p1e_i   p2_d   e2   vdda sg13_hv_pmos w=10u  l=0.4u
 
 * hold: not trk and not rst and not po
 * p2 waits on po alone. po is high whenever p1 is and falls through the same NOR2 and
 * drivers with the heavier load, and a fourth series PMOS here left the operating point of
 * the track and reset states unsolvable.
-* 1u/0.45u and 6u/0.4u: as above
+* 1u/0.45u and 6u/0.4u
 xmh1   p2_i    trk_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh2   p2_i    rst_h  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmh3   p2_i    po_d   vss  vss  sg13_hv_nmos w=1u   l=0.45u
@@ -85,16 +85,25 @@ xmq4   q2      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
-* The feedback is taken at the driven outputs, so the gaps include the drivers.
-* 0.5u/2u and 1u/2u: slow pair that sets most of each gap, about 3 ns at typ
-xmf1   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf2   po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf3   po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf4   po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+* The feedback is taken at the driven outputs, so the gaps include the drivers. Each delay is
+* an rppd into a cap_cmim, whose spread over the corners (about 1.5x) fits the 2 to 4 ns window
+* where a MOS delay (about 2.5x from ff_cold to ss_hot) can't. The strong first inverter keeps
+* the resistor dominant.
+* 4u/0.45u and 8u/0.4u drivers, 1u/0.45u and 2u/0.4u receivers
+* po line, 56u/1u rppd (14.6 kOhm) into 10u x 10u (150 fF): sets p2 after po, the shortest gap
+xmf1   po_f    po     vss  vss  sg13_hv_nmos w=4u   l=0.45u
+xmf2   po_f    po     vdda vdda sg13_hv_pmos w=8u   l=0.4u
+xrf1   po_f    po_r   vss  rppd w=1u l=56u
+xcf1   po_r    vss    cap_cmim w=10u l=10u
+xmf3   po_d    po_r   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmf4   po_d    po_r   vdda vdda sg13_hv_pmos w=2u   l=0.4u
+* p2 line, 49u/1u rppd (12.7 kOhm): sets p1 and po after p2, of which p1 is the longest gap
+xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=4u   l=0.45u
+xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=8u   l=0.4u
+xrf2   p2_f    p2_r   vss  rppd w=1u l=49u
+xcf2   p2_r    vss    cap_cmim w=10u l=10u
+xmf7   p2_d    p2_r   vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmf8   p2_d    p2_r   vdda vdda sg13_hv_pmos w=2u   l=0.4u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
@@ -159,7 +168,8 @@ xmpec  p1e_c   p1e_a  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmped  p1e_c   p1e_a  vdda vdda sg13_hv_pmos w=3u   l=0.4u
 xmpee  p1e     p1e_c  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmpef  p1e     p1e_c  vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
-xmpeg  p1eb    p1e_a  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
+* 8u/0.45u: p1eb must fall to vcm - |Vtp| (0.7 V) to close the top-plate switches
+xmpeg  p1eb    p1e_a  vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2
 xmpeh  p1eb    p1e_a  vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 
 xmp2a  p2_a    p2_n   vss  vss  sg13_hv_nmos w=1u   l=0.45u

@@ -43,41 +43,20 @@ proc value_um {text} {
 source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 # -----------------------------------------------------------------------------
-# Hierarchy walk
+# Units
 # -----------------------------------------------------------------------------
 
 # A dummy with both plates on one net holds no charge and gets no branches.
-proc add_unit {name flat params} {
+proc add_unit {name flat model params} {
     global units
+    if {$model ne "cap_cmim"} {
+        return
+    }
     if {![dict exists $params w] || ![dict exists $params l]} {
         fail "$name has no w or l"
     }
     if {[lindex $flat 0] ne [lindex $flat 1]} {
         lappend units [list $name {*}$flat [value_um [dict get $params w]] [value_um [dict get $params l]]]
-    }
-}
-
-# netmap maps each local net of a subcircuit to its flat name.
-proc walk {cell prefix netmap} {
-    global subcircuits ports
-    foreach element $subcircuits($cell) {
-        lassign $element name nodes model params
-        if {$model eq "cap_cmim"} {
-            set flat {}
-            foreach node $nodes {
-                lappend flat [flat_name $node $prefix $netmap]
-            }
-            add_unit $prefix$name $flat $params
-        } elseif {[info exists subcircuits($model)]} {
-            if {[llength $nodes] != [llength $ports($model)]} {
-                fail "$prefix$name has [llength $nodes] nodes, $model has [llength $ports($model)] ports"
-            }
-            set inner {}
-            foreach port $ports($model) node $nodes {
-                dict set inner $port [flat_name $node $prefix $netmap]
-            }
-            walk $model "$prefix$name." $inner
-        }
     }
 }
 
@@ -98,30 +77,7 @@ foreach path [lrange $argv [expr {$split + 1}] end] {
 
 set units {}
 foreach root $roots {
-    set instance [string tolower $root]
-    if {![dict exists $toplevel $instance]} {
-        fail "no top-level instance $root in the netlists"
-    }
-    lassign [dict get $toplevel $instance] nodes cell params
-    if {$cell eq "cap_cmim"} {
-        set flat {}
-        foreach node $nodes {
-            lappend flat [flat_name $node "" {}]
-        }
-        add_unit $instance $flat $params
-        continue
-    }
-    if {![info exists subcircuits($cell)]} {
-        fail "no .subckt $cell in the netlists"
-    }
-    if {[llength $nodes] != [llength $ports($cell)]} {
-        fail "$instance has [llength $nodes] nodes, $cell has [llength $ports($cell)] ports"
-    }
-    set netmap {}
-    foreach port $ports($cell) node $nodes {
-        dict set netmap $port [flat_name $node "" {}]
-    }
-    walk $cell "$instance." $netmap
+    walk_instance $toplevel [string tolower $root] add_unit
 }
 if {[llength $units] == 0} {
     fail "no cap_cmim under [join $roots {, }]"

@@ -95,3 +95,47 @@ proc flat_name {node prefix netmap} {
     }
     return "$prefix$node"
 }
+
+# -----------------------------------------------------------------------------
+# Hierarchy walk
+# -----------------------------------------------------------------------------
+
+# Calls visit with the flat name, flat nodes, model and parameters of every element under the
+# top-level instance, or of the instance itself when its model is no subcircuit of the
+# netlists (a kit device, say). toplevel is what read_netlist returned.
+proc walk_instance {toplevel instance visit} {
+    global subcircuits ports
+    if {![dict exists $toplevel $instance]} {
+        fail "no top-level instance $instance in the netlists"
+    }
+    lassign [dict get $toplevel $instance] nodes model params
+    set flat {}
+    foreach node $nodes {
+        lappend flat [flat_name $node "" {}]
+    }
+    walk_element $instance $flat $model $params $visit
+}
+
+proc walk_element {name flat model params visit} {
+    global subcircuits ports
+    if {![info exists subcircuits($model)]} {
+        {*}$visit $name $flat $model $params
+        return
+    }
+    if {[llength $flat] != [llength $ports($model)]} {
+        fail "$name has [llength $flat] nodes, $model has [llength $ports($model)] ports"
+    }
+    set netmap {}
+    foreach port $ports($model) node $flat {
+        dict set netmap $port $node
+    }
+    foreach element $subcircuits($model) {
+        lassign $element inner nodes child params
+        set nets {}
+        foreach node $nodes {
+            lappend nets [flat_name $node "$name." $netmap]
+        }
+        walk_element "$name.$inner" $nets $child $params $visit
+    }
+}
+

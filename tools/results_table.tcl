@@ -5,9 +5,10 @@
 #
 # Usage: tclsh tools/results_table.tcl --run TEXT --out doc/results.rst BUILD_DIR
 #
-# Reads spec/values.csv of the three configurations' signoff runs under BUILD_DIR
-# (BUILD_DIR/polder-hold, bootswitch, caparray) and the rows' limits from the configurations,
-# and writes one reStructuredText table. TEXT names the run for the table's caption.
+# Reads spec/values.csv of the six configurations' signoff runs under BUILD_DIR
+# (BUILD_DIR/polder-hold, bootswitch, caparray, holdamp, cmfb, bias) and the rows' limits from the
+# configurations, and writes one reStructuredText table. TEXT names the run for the table's
+# caption.
 
 namespace eval results {
     variable corners {typ ss_cold ss_hot ff_cold ff_hot}
@@ -15,23 +16,26 @@ namespace eval results {
         polder-hold {signoff/polder-hold.limits.toml signoff/polder-hold.toml}
         bootswitch  {signoff/bootswitch.limits.toml}
         caparray    {signoff/caparray.limits.toml}
+        holdamp     {signoff/holdamp.limits.toml}
+        cmfb        {signoff/cmfb.limits.toml}
+        bias        {signoff/bias.limits.toml}
     }
 
-    # View of each row's figure where it is not the whole circuit with the extracted core
+    # View of each whole-circuit row's figure where it is not the whole circuit with the five
+    # drawn leaves extracted, and of each drawn leaf's own row
     variable views {
-        pm             "extracted caparray, holdamp, cmfb and bias schematic"
-        pm_diff        "extracted caparray, holdamp, cmfb and bias schematic"
-        pm_cm          "extracted caparray, holdamp, cmfb and bias schematic"
-        startup        "bias and holdamp schematic"
-        model          "model against the extracted core"
-        logic          "RTL in Icarus"
+        pm_diff         "pm bench, caparray, holdamp, cmfb and bias extracted"
+        pm_cm           "pm bench, caparray, holdamp, cmfb and bias extracted"
+        startup         "startup bench, bias and holdamp extracted"
+        model           "model against the whole circuit, five leaves extracted"
+        logic           "RTL in Icarus"
         flow_slack_slow "routed sequencer"
         flow_slack_fast "routed sequencer"
         flow_violations "routed sequencer"
-        hold_error     "hold bench, listed leaf extracted"
-        noise_estimate "extracted core, .noise estimate"
+        noise_estimate  ".noise estimate, five leaves extracted"
     }
-    variable default_view "whole circuit, extracted core"
+    variable leaf_view "listed leaf extracted, the others schematic"
+    variable default_view "whole circuit, five leaves extracted"
 }
 
 proc results::fail {message} {
@@ -120,6 +124,7 @@ proc results::main {arguments} {
     variable corners
     variable configs
     variable views
+    variable leaf_view
     variable default_view
 
     set run ""
@@ -181,7 +186,9 @@ proc results::main {arguments} {
                 }
             }
             set view $default_view
-            if {[dict exists $views $row]} {
+            if {$config ne "polder-hold"} {
+                set view $leaf_view
+            } elseif {[dict exists $views $row]} {
                 set view [dict get $views $row]
             }
             lappend lines "     - $view"
