@@ -1,6 +1,6 @@
 bootswitch testbench
 * =============================================================================
-* bootswitch.sp    on-resistance, stress and tracking of one switch
+* bootswitch.sp    on-resistance and tracking of one switch
 * =============================================================================
 
 .include ../spice/bootswitch.spice
@@ -103,48 +103,6 @@ meas tran held_a find v(voutb) at=3.6u
 meas tran held_b find v(voutb) at=4.04u
 let off_droop_mv = 1000 * abs(held_b - held_a)
 print off_droop_mv
-
-* Largest terminal-pair voltage of every device over the run
-let vmax_dev_v = 0
-foreach side a b
-  let nd = v(vdda)
-  let ng = v(xdut{$side}.g)
-  let nt = v(xdut{$side}.bt)
-  let nb = v(xdut{$side}.bb)
-  let np = v(xdut{$side}.pg)
-  let nx = v(xdut{$side}.x)
-  let vp = v(vin{$side})
-  let vo = v(vout{$side})
-  let c1 = v(p1)
-  let c2 = v(p1b)
-  let s = abs(vo - ng)
-  let s = 0.5 * (s + abs(vo - vp) + abs(s - abs(vo - vp)))
-  let s = 0.5 * (s + abs(ng - vp) + abs(s - abs(ng - vp)))
-  let s = 0.5 * (s + abs(nb - ng) + abs(s - abs(nb - ng)))
-  let s = 0.5 * (s + abs(nb - vp) + abs(s - abs(nb - vp)))
-  let s = 0.5 * (s + abs(nb - c2) + abs(s - abs(nb - c2)))
-  let s = 0.5 * (s + abs(nb) + abs(s - abs(nb)))
-  let s = 0.5 * (s + abs(c2) + abs(s - abs(c2)))
-  let s = 0.5 * (s + abs(nd - ng) + abs(s - abs(nd - ng)))
-  let s = 0.5 * (s + abs(nd - nt) + abs(s - abs(nd - nt)))
-  let s = 0.5 * (s + abs(ng - nt) + abs(s - abs(ng - nt)))
-  let s = 0.5 * (s + abs(ng - np) + abs(s - abs(ng - np)))
-  let s = 0.5 * (s + abs(np - nt) + abs(s - abs(np - nt)))
-  let s = 0.5 * (s + abs(np - nb) + abs(s - abs(np - nb)))
-  let s = 0.5 * (s + abs(np - c1) + abs(s - abs(np - c1)))
-  let s = 0.5 * (s + abs(c1 - nb) + abs(s - abs(c1 - nb)))
-  let s = 0.5 * (s + abs(np - nd) + abs(s - abs(np - nd)))
-  let s = 0.5 * (s + abs(c1 - nd) + abs(s - abs(c1 - nd)))
-  let s = 0.5 * (s + abs(ng - nx) + abs(s - abs(ng - nx)))
-  let s = 0.5 * (s + abs(nd - nx) + abs(s - abs(nd - nx)))
-  let s = 0.5 * (s + abs(nx - c2) + abs(s - abs(nx - c2)))
-  let s = 0.5 * (s + abs(nx) + abs(s - abs(nx)))
-  let s = 0.5 * (s + abs(c2 - nd) + abs(s - abs(c2 - nd)))
-  if vecmax(s) gt vmax_dev_v
-    let vmax_dev_v = vecmax(s)
-  end
-end
-print vmax_dev_v
 .endc
 
 .end

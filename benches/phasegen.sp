@@ -33,7 +33,7 @@ xbtmx  tmx     tmx_b vddd  0  sg13g2_buf_2
 * Device under test and switch-gate loads
 * -----------------------------------------------------------------------------
 
-xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po phasegen
+xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
 
 cl1    p1      0     0.5p
 cl2    p1b     0     0.5p
@@ -46,6 +46,7 @@ cl8    prstb   0     0.5p
 cl9    ptm     0     0.5p
 cl10   ptmb    0     0.5p
 cl11   po      0     0.5p
+cl12   pob     0     0.5p
 
 * -----------------------------------------------------------------------------
 * Analysis and figures
@@ -104,7 +105,7 @@ print po_exit_min_v
 
 * Slowest 10-90 % edge of any output
 let edge_max_ns = 0
-foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po
+foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob
   meas tran t_r trig v({$out}) val=$&low rise=1 td=0.2u targ v({$out}) val=$&high rise=1 td=0.2u
   meas tran t_f trig v({$out}) val=$&high fall=1 td=0.2u targ v({$out}) val=$&low fall=1 td=0.2u
   if 1e9 * t_r gt edge_max_ns

@@ -20,19 +20,19 @@ xbias  vdda   0      ibias  bias
 
 vhi    phi    0      {vdd}
 rpo    po     0      50
+rpob   pob    phi    50
 rp1eb  p1eb   phi    50
 rp2    p2     phi    50
 rp2b   p2b    0      50
-rprst  prst   0      50
 rprstb prstb  phi    50
 
 * -----------------------------------------------------------------------------
 * Hold loop with its probes
 * -----------------------------------------------------------------------------
 
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn po p1eb p2 p2b prst prstb caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb caparray
 xamp   vdda 0 ibias ginp ginn outp outn gcmc ncmref holdamp
-xcmfb  vdda 0 vcm outp outn fbcmc po p2 p2b ncmref cmfb
+xcmfb  vdda 0 vcm outp outn fbcmc po pob p2 p2b ncmref cmfb
 cloadp outp   0      {cload}
 cloadn outn   0      {cload}
 

@@ -103,8 +103,8 @@ rail outp $yout -$xedge -1.0
 rail outn $yout 1.0 $xedge
 
 set rails [dict create \
-    vcm   -17.6   ncmref -19.2   po   -20.8   p2   -22.4 \
-    p2b   -24.0   vdda   -25.6   vss  -27.2]
+    vcm   -17.6   ncmref -19.2   po   -20.8   pob  -22.4 \
+    p2    -24.0   p2b    -25.6   vdda -27.2   vss  -28.8]
 dict for {name y} $rails {
     rail $name $y -$xedge $xedge
 }
@@ -114,24 +114,25 @@ set yvss [dict get $rails vss]
 # Switches in one row, mirrored about the axis
 # -----------------------------------------------------------------------------
 
+# NMOS on the axis inside one tie ring, PMOS outside it in wells of their own
 set ydev -9.0
 mos cmfb xmrc sg13_hv_nmos 2 0.45 1 0.0 $ydev $ysense \
     [dict get $rails ncmref] [dict get $rails po] 1
 
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
-    mos cmfb xmrs$suffix sg13_hv_nmos 2 0.45 1 [expr {-$s * 4.5}] $ydev $ysense \
-        [dict get $rails vcm] [dict get $rails po] $s
-    mos cmfb xmh${suffix}n sg13_hv_nmos 4 0.45 1 [expr {-$s * 8.5}] $ydev $ysense \
+    mos cmfb xmh${suffix}n sg13_hv_nmos 4 0.45 1 [expr {-$s * 4.5}] $ydev $ysense \
         $yout [dict get $rails p2] $s
-    pmos cmfb xmh${suffix}p 8 0.4 1 [expr {-$s * 14.7}] $ydev $ysense \
+    pmos cmfb xmrs$suffix 4 0.45 1 [expr {-$s * 10.7}] $ydev $ysense \
+        [dict get $rails vcm] [dict get $rails pob] [dict get $rails vcm] $s
+    pmos cmfb xmh${suffix}p 8 0.4 1 [expr {-$s * 18.0}] $ydev $ysense \
         $yout [dict get $rails p2b] [dict get $rails vdda] $s
 }
 
 # Tie ring around the NMOS, tied to vss at both lower corners
-ties -10.6 [expr {$ydev - 3.9}] 10.6 [expr {$ydev + 3.9}]
+ties -6.6 [expr {$ydev - 3.9}] 6.6 [expr {$ydev + 3.9}]
 foreach s {1 -1} {
-    set xc [expr {-$s * 10.3}]
+    set xc [expr {-$s * 6.3}]
     set yc [expr {$ydev - 3.6}]
     pad via1 $xc $yc 0.3 0.3
     rect m2 [expr {$xc - 0.15}] [expr {$yvss - 0.2}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]

@@ -123,12 +123,14 @@ set yout_lo  -19.5
 set yvcm_s   [rail vcm  -21.1 -$xedge $xedge]
 set yp2      [rail p2   -22.7 -$xedge $xedge]
 set yp2b     [rail p2b  -24.3 -$xedge $xedge]
-set ypo      [rail po   -25.9 -$xedge $xedge]
-set yprst_s  [rail prst -27.5 -$xedge $xedge]
-set yvdda    [rail vdda -29.1 -$xedge $xedge]
-set yvss_s   [rail vss  -30.7 -$xedge $xedge]
+set ypob     [rail pob   -25.9 -$xedge $xedge]
+set yprstb_s [rail prstb -27.5 -$xedge $xedge]
+set yvdda    [rail vdda  -29.1 -$xedge $xedge]
+set yvss_s   [rail vss   -30.7 -$xedge $xedge]
 set ys -11.5
 
+# The output reset has its n-well on vcm, the bottom-plate reset on vdda, since the bottom
+# plates reach vdda with an overrange input. Only the NMOS flip switch needs substrate ties.
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
     set out [expr {$s > 0 ? "outp" : "outn"}]
@@ -137,21 +139,21 @@ foreach s {1 -1} {
 
     set flipn [expr {$s > 0 ? "xmfpn" : "xmfnn"}]
     set flipp [expr {$s > 0 ? "xmfpp" : "xmfnp"}]
-    pmos caparray $flipp 10 0.4 4 [expr {-$s * 46.0}] $ys $ybp $yout_lo $yp2b $yvdda $s
-    mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 36.0}] $ys $ybp $yout_lo $yp2 $s
-    mos caparray xmzb$suffix sg13_hv_nmos 4 0.45 1 [expr {-$s * 31.0}] $ys $ybp $yvcm_s $yprst_s $s
-    mos caparray xmr$suffix sg13_hv_nmos 5 0.45 6 [expr {-$s * 22.0}] $ys $yout_hi $yvcm_s $ypo $s
+    pmos caparray $flipp 10 0.4 4 [expr {-$s * 48.5}] $ys $ybp $yout_lo $yp2b $yvdda $s
+    pmos caparray xmzb$suffix 5 0.45 2 [expr {-$s * 41.0}] $ys $ybp $yvcm_s $yprstb_s $yvdda $s
+    mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 34.0}] $ys $ybp $yout_lo $yp2 $s
+    pmos caparray xmr$suffix 5 0.45 12 [expr {-$s * 20.0}] $ys $yout_hi $yvcm_s $ypob $yvcm_s $s
 
     # Tie ring around the NMOS
-    set xo [expr {-$s * 39.0}]
-    set xi [expr {-$s * 17.0}]
+    set xo [expr {-$s * 37.0}]
+    set xi [expr {-$s * 31.0}]
     ties [expr {min($xo, $xi)}] -18.4 [expr {max($xo, $xi)}] -4.6
     pad via1 [expr {$xo + $s * 0.3}] -18.1 0.3 0.3
     rect m2 [expr {$xo + $s * 0.3 - 0.15}] [expr {$yvss_s - 0.2}] [expr {$xo + $s * 0.3 + 0.15}] -17.95
     pad via2 [expr {$xo + $s * 0.3}] $yvss_s 0.3 0.4
 
-    # Both output rails joined beside the ring
-    set xj [expr {-$s * 15.0}]
+    # Both output rails joined beside the output reset
+    set xj [expr {-$s * 11.0}]
     rect m2 [expr {$xj - 0.2}] [expr {$yout_lo - 0.2}] [expr {$xj + 0.2}] [expr {$yout_hi + 0.2}]
     pad via2 $xj $yout_hi 0.4 0.4
     pad via2 $xj $yout_lo 0.4 0.4
@@ -163,14 +165,16 @@ foreach s {1 -1} {
 }
 
 # -----------------------------------------------------------------------------
-# North to south: vcm on Metal4 beside the array, vss through the dummies
+# North to south: vcm and prstb on Metal4 beside the array, vss through the dummies
 # -----------------------------------------------------------------------------
 
 foreach s {1 -1} {
-    set xv [expr {-$s * 53.0}]
-    rect m4 [expr {$xv - 0.4}] [expr {$yvcm_s - 0.4}] [expr {$xv + 0.4}] [expr {$yvcm_n + 0.4}]
-    pad via3 $xv $yvcm_n 0.6 0.6
-    pad via3 $xv $yvcm_s 0.6 0.6
+    foreach {x yn_rail ys_rail} [list 53.0 $yvcm_n $yvcm_s 54.6 $yprstb $yprstb_s] {
+        set xv [expr {-$s * $x}]
+        rect m4 [expr {$xv - 0.4}] [expr {$ys_rail - 0.4}] [expr {$xv + 0.4}] [expr {$yn_rail + 0.4}]
+        pad via3 $xv $yn_rail 0.6 0.6
+        pad via3 $xv $ys_rail 0.6 0.6
+    }
 }
 foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss_n \
                            [expr {$yvss_s - 0.6}] [expr {[rowy 0] - 2.0}] $yvss_s] {
@@ -185,7 +189,7 @@ foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss
 # -----------------------------------------------------------------------------
 
 foreach {name y} [list vss $yvss_n prstb $yprstb p1eb $yp1eb vcm $yvcm_n \
-                      vcm $yvcm_s p2 $yp2 p2b $yp2b po $ypo prst $yprst_s vdda $yvdda] {
+                      vcm $yvcm_s p2 $yp2 p2b $yp2b pob $ypob vdda $yvdda] {
     pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
 }
 pin sump m3 -$xedge [expr {$ysum - 1.5}] [expr {-$xedge + 1.0}] [expr {$ysum + 1.5}]

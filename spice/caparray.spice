@@ -2,7 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po p1eb p2 p2b prst prstb
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -60,13 +60,15 @@ xmfnn  bpn    p2     outn   vss    sg13_hv_nmos w=20u  l=0.45u ng=2
 xmfnp  bpn    p2b    outn   vdda   sg13_hv_pmos w=40u  l=0.4u  ng=4
 
 * -----------------------------------------------------------------------------
-* Output reset to vcm in track
+* Output reset to vcm
 * -----------------------------------------------------------------------------
 
-* po is p1 or prst, so the outputs also rest on vcm through the test-mode reset.
-* 30u/0.45u: 155 Ohm at vcm and ss_hot, presets 10 pF behind 1 kOhm
-xmrp   outp   po     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
-xmrn   outn   po     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
+* po is p1 or prst, so the outputs also rest on vcm through the test-mode reset. A PMOS in an
+* n-well on vcm, since an off NMOS here loads the held output with its radiation-induced leak.
+* Its drain only conducts to the well beyond vcm + 0.6 V, in overrange.
+* 60u/0.45u ng=12: about 310 Ohm at ss_cold, presets 10 pF behind 1 kOhm
+xmrp   outp   pob    vcm    vcm    sg13_hv_pmos w=60u  l=0.45u ng=12
+xmrn   outn   pob    vcm    vcm    sg13_hv_pmos w=60u  l=0.45u ng=12
 
 * -----------------------------------------------------------------------------
 * Test-mode reset of both plates
@@ -75,8 +77,10 @@ xmrn   outn   po     vcm    vss    sg13_hv_nmos w=30u  l=0.45u ng=6
 * 4u/0.45u PMOS on the summing nodes: about 4.6 kOhm at ss_cold, the reset lasts 500 us
 xmztp  sump   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 xmztn  sumn   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-* 4u/0.45u: below 1.2 kOhm at ss_hot
-xmzbp  bpp    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
-xmzbn  bpn    prst   vcm    vss    sg13_hv_nmos w=4u   l=0.45u ng=1
+* The bottom plates reach vdda with an overrange input, so their PMOS has its n-well on vdda,
+* which leaves it weak by body effect.
+* 10u/0.45u ng=2: about 6.4 MOhm at ss_cold, 6.4 us on 1 pF against the 500 us reset
+xmzbp  bpp    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
+xmzbn  bpn    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
 
 .ends caparray

@@ -2,7 +2,7 @@
 * cmfb.spice    switched-capacitor common-mode feedback
 * =============================================================================
 
-.subckt cmfb vdda vss vcm outp outn cmc po p2 p2b ncmref
+.subckt cmfb vdda vss vcm outp outn cmc po pob p2 p2b ncmref
 
 * -----------------------------------------------------------------------------
 * Sense capacitors
@@ -24,8 +24,11 @@ xccn2  cmc    sensn  cap_cmim w=12.85u l=12.85u
 * test-mode reset.
 * 2u/0.45u: small charge on cmc, a 2 ns time constant is ample in track
 xmrc   cmc    po     ncmref vss    sg13_hv_nmos w=2u   l=0.45u ng=1
-xmrsp  sensp  po     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
-xmrsn  sensn  po     vcm    vss    sg13_hv_nmos w=2u   l=0.45u ng=1
+* The sense plates follow the outputs in hold, so their refresh is a PMOS in an n-well on vcm,
+* as the output reset is.
+* 4u/0.45u: about 4.6 kOhm at ss_cold, 2.3 ns on 0.5 pF
+xmrsp  sensp  pob    vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+xmrsn  sensn  pob    vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 
 * -----------------------------------------------------------------------------
 * Connection to the outputs in hold

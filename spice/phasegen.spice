@@ -2,7 +2,7 @@
 * phasegen.spice    level shifters and non-overlapping switch phases
 * =============================================================================
 
-.subckt phasegen vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po
+.subckt phasegen vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob
 
 * -----------------------------------------------------------------------------
 * Level shifters
@@ -181,13 +181,14 @@ xmp2f  p2      p2_c   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 xmp2g  p2b     p2_a   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmp2h  p2b     p2_a   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 
-* po has no complement, since only NMOS take it.
 xmpoa  po_a    po_n   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmpob  po_a    po_n   vdda vdda sg13_hv_pmos w=3u   l=0.4u
 xmpoc  po_c    po_a   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmpod  po_c    po_a   vdda vdda sg13_hv_pmos w=3u   l=0.4u
 xmpoe  po      po_c   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmpof  po      po_c   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
+xmpog  pob     po_a   vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
+xmpoh  pob     po_a   vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 
 xmpra  prst_a  rst_hb vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmprb  prst_a  rst_hb vdda vdda sg13_hv_pmos w=3u   l=0.4u

@@ -15,16 +15,16 @@
 * ----------------------------------------------------------------------------
 * Phases
 * ----------------------------------------------------------------------------
-xphase vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po phasegen
+xphase vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
 
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
 xswp   vdda vss vinp bpp p1 p1b bootswitch
 xswn   vdda vss vinn bpn p1 p1b bootswitch
-xarr   vdda vss vcm bpp bpn sump sumn outp outn po p1eb p2 p2b prst prstb caparray
+xarr   vdda vss vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb caparray
 xamp   vdda vss ibias sump sumn outp outn cmc ncmref holdamp
-xcmfb  vdda vss vcm outp outn cmc po p2 p2b ncmref cmfb
+xcmfb  vdda vss vcm outp outn cmc po pob p2 p2b ncmref cmfb
 xbias  vdda vss ibias bias
 xmux   vdda vss outp outn atp atn ptm ptmb testmux
 
@@ -41,7 +41,8 @@ xwire_p1   p1    vss cparasitic c=40f
 xwire_p1b  p1b   vss cparasitic c=40f
 xwire_p1e  p1e   vss cparasitic c=20f
 xwire_p1eb p1eb  vss cparasitic c=20f
-xwire_po   po    vss cparasitic c=30f
+xwire_po   po    vss cparasitic c=10f
+xwire_pob  pob   vss cparasitic c=30f
 xwire_p2   p2    vss cparasitic c=30f
 xwire_p2b  p2b   vss cparasitic c=30f
 
