@@ -113,9 +113,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@ || { echo "missing $@"; exit 1; }
 
-layout-png: doc/core_layout.png
+layout-png: doc/layout.png
 
-doc/core_layout.png: tools/layout_png.py $(LAYOUT)
+doc/layout.png: tools/layout_png.py $(LAYOUT)
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT) $@
 
 # -----------------------------------------------------------------------------

@@ -126,3 +126,51 @@ come from the schematic at the typical corner unless a note says otherwise.
        10 ns, diagnostic copies of the bootswitch bench).
      - No fix after three attempts (the follower xmgc, a doubled discharge path, then xmx at
        8u); the best drawn figure stands in signoff/pending as out of reach.
+   * - Outputs left floating before the flip
+     - The first po followed p1e_i, as (trk or rst) and not p2, so the output reset opened with
+       p1e, 2.5 to 5.5 ns before p1, and the outputs floated 4.1 to 9.0 ns before p2 closed
+       (gap_o2_ns, phasegen bench, ff_cold and ss_hot).
+     - po passes the NOR2 with the delayed p1e that p1 has, so it opens with p1 (gap_o2_ns 2.15
+       to 3.87 ns).
+   * - No operating point with po in the non-overlap latch
+     - p2 waited on both p1 and po through a four-high PMOS stack, and po's gate had p2_d next to
+       vdda. ngspice's gmin and source stepping ended in NaN on every node with trk high and
+       rst low, and with trk low and rst high (the test-mode idle state), in phasegen alone and
+       in every bench of the whole circuit. A 1 GOhm resistor on the floating stack node did not
+       help, while gminsteps=20 or a 1 TOhm shunt did, so the cause is the solver's path.
+     - p2 waits on po alone, since po is high whenever p1 is and falls through the same gates
+       with the heavier load, and po's gate puts its parallel PMOS pair at vdda. Every state
+       that a bench starts from solves with the unchanged options.
+   * - Phase gaps outside 2 to 4 ns at the corners
+     - The gaps are a slow inverter pair plus the latch and driver path, both MOS delays, which
+       spread 2.5 times from ff_cold (fastest) to ss_hot (slowest) against a window of 2.
+       Attempt 1, the pair at 2.6 um length: 2.18 to 2.92 ns at ff_cold but 4.88 to 6.33 ns at
+       ss_hot. Attempt 2, each pair replaced by an inverter, a 24u/0.5u rppd into a 10u cap_cmim
+       and an inverter: 1.88 to 2.38 ns at ff_cold, 3.50 to 4.28 ns at ss_hot, since the driver
+       and the receiver still spread like MOS (phasegen bench, schematic).
+     - Attempt 3: a 4u/8u driver so that the resistor dominates, the two delays set apart (po
+       line 56u/1u, p2 line 49u/1u), p1eb's pull-down at 8u and p1e_i's pull-ups at 10u. The
+       gaps are 2.10 to 3.98 ns at every corner.
+   * - Held output loaded by the leak of the output-side NMOS
+     - With PMOS on the summing nodes the tid bench still gave 5.01 mV at typ. The study's
+       1.5 MOhm across the bottom-plate reset, the output reset and the CMFB sense refresh
+       each added about 1.3 mV, a gain error of 1/(1.5 MOhm gm beta) per pair.
+     - Those switches became PMOS: the output reset and the sense refresh in n-wells on vcm,
+       the bottom-plate reset in an n-well on vdda. The tid bench gives 1.15 mV at typ, equal
+       to the function bench.
+   * - Well spacing in the redrawn caparray
+     - The bottom-plate reset's n-well on vdda sat 1.5 um from the output reset's n-well on vcm
+       (NW.b1, NBL.c, NBL.d), and then 1.4 um from the flip PMOS's thick-oxide marker (TGO.e).
+     - The two vdda wells sit together outside the NMOS tie ring and the vcm well inside it.
+   * - Narrow start-up pull-up in the bias layout
+     - The 0.3 um finger of xms3 left the gate strap 0.16 um from the end contacts (M1.d, M1.b),
+       and the mirror and start-up rows first shared one vdda rail whose straps met (M2.b,
+       V2.b).
+     - The gate is taken from the middle of the kit's own strap with Metal1 tabs on the end
+       contacts, and each row has its own rails.
+   * - Unequal wiring of the two sides
+     - The first holdamp draft had foldp at 93.6 fF and foldn at 103.1 fF, and the first cmfb
+       had 1.7 fF more on sensp than on sensn, from straps that crossed one side's rails only.
+     - Every differential rail pair has rails on both sides, with the longer straps alternating
+       between the sides from band to band (fold 104.51 and 104.47 fF), and cmfb's upper straps
+       sit on the row centre (sensp 28.55 fF, sensn 28.57 fF).

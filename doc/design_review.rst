@@ -13,12 +13,16 @@ The plan was reviewed before design by reviewers who had no part in it, working 
 by hand against the specification. A second reading of the plan added cases S1 to S3. The whole
 circuit, its benches and its waveforms were then read at the typical corner, which gave V1 to V6,
 and the layout step was read against the netlists and the kit's Magic generators before it was
-drawn, which gave V7 to V11. Each finding is listed with its failing case, severity, fix and the
-test or run that covers it.
+drawn, which gave V7 to V11. Once every row of the specification stood, the finished design was
+reviewed again with runs on copies of the project (W1 to W8), and the changed plan was read once
+more against the netlists (P1 to P4). Building the changes gave D1 to D4. Each finding is listed
+with its failing case, severity, fix and the test or run that covers it.
 Figures in the failing cases of R1 to S3 are the reviewers' hand calculations, those of V1 to
-V11 come from the runs named there, and figures in the last column come from the named bench.
-"Extracted" marks a run with bootswitch and caparray extracted from their layout and the other
-blocks as schematics.
+W8 and D1 to D4 come from the runs named there, and figures in the last column come from the
+named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their
+layout and the other blocks as schematics, "five leaves extracted" one with bootswitch,
+caparray, holdamp, cmfb and bias extracted and phasegen and testmux as schematics. "The final
+CI run" is the run that the datasheet's section 5 names.
 
 2 Findings
 ==========
@@ -223,3 +227,131 @@ The table below lists every finding.
      - The configurations run side by side. One extracted sfdr run takes 791 s of CPU and one
        tand run 111 s (typ), and CI's wall and CPU time are recorded in the README.
      - README, section 2 (27 min 48 s of wall time and 9762 s of user CPU on 8 cores)
+   * - W1
+     - In the test-mode reset and idle, p1 and p2 were low, so the output reset, the CMFB refresh
+       and the flip were open while prst tied both amplifier inputs to vcm. With about 1 mV of
+       offset planted in a copy (one folding sink 1 % narrow), a 20 us reset left outp at
+       2.869 V, outn at 2.873 V and cmc at 0.867 V (ss_cold).
+     - serious
+     - po (p1 or prst) drives the output reset and the CMFB refresh, so the amplifier rests in
+       its track state through the reset and idle.
+     - make reset-rail (tests/cases/reset_rail.patch, ss_cold, schematic): from outputs railed
+       at 2.87 V, with the offset planted and a 20 us reset, outp 1.19996 V, outn 1.19998 V and
+       cmc 0.888 V 100 ns before track; tan d 1.2666 % against 1.2693 % unpatched
+   * - W2
+     - The bootswitch's stress figure came from a bench with ideal clocks and no bulk pairs.
+     - serious
+     - The stress probe: every sg13_hv device of the whole circuit, driven by phasegen's own
+       phases at ff_cold with the input at full scale, at vss, at vdda and split to the rails.
+       Gates are judged against their channel and drains against sources, held to vdda; the
+       boosted devices' gate-to-bulk and the boosted node's junctions are printed.
+     - make stress (benches/stress.sp, probe written by tools/stress_gen.tcl, schematic):
+       bootswitch 3.69 V gate to channel and 3.76 V drain to source, boosted gate 7.02 V;
+       signoff/pending rows bootswitch-overstress, summing-node-overrange and device-overstress
+   * - W3
+     - After a channel change the slow absorption branches start discharged, which the droop
+       row, read from a settled full-scale input, does not show (0.37 to 0.53 mV by the budget).
+     - medium
+     - Open, left for later work: the case is to run on the model and once on the transistors
+       beside the droop row.
+     - none yet
+   * - W4
+     - The README and datasheet named one commit for every figure, though the model and its
+       benches changed after it, and the model's tester releases reset and start about 180 ns
+       later than the tan d deck.
+     - medium
+     - Every figure of the datasheet names its run and view. Both test-mode runs wait in the
+       relaxed reset state, where nothing evolves, and read from their own sample time, so the
+       reads do not depend on the start time (datasheet, section 8).
+     - the final CI run (datasheet, section 5) and the make targets named beside each figure
+   * - W5
+     - phasegen's gaps were 1.72 to 1.83 ns at ff_cold against its 2 to 4 ns target, and 4.04 ns
+       at ss_hot. A MOS delay spreads about 2.5 times from ff_cold to ss_hot, the window 2 times.
+     - medium
+     - Each non-overlap delay is an rppd into a cap_cmim between a strong driver and a receiver,
+       the two delays are set apart, and p1eb's pull-down and p1e_i's pull-up were widened.
+       Three attempts are recorded in the design failures.
+     - phasegen bench at every corner (schematic): gaps 2.10 to 3.98 ns, no overlap
+   * - W6
+     - The README repeated the datasheet (ports, SAR rules, solver floor, CI time).
+     - minor
+     - The README keeps what the IP is, its diagram, its results, set-up and test, and links.
+     - README.md
+   * - W7
+     - The first cut's summing nodes carried NMOS switches, so the leak of the study of TID
+       failures in SAR ADCs (1.5 MOhm) across them cost 9.95 mV at typ and 9.28 mV at ss_hot,
+       as the summing nodes step 0.34 V off vcm for about 45 ns at the start of hold.
+     - serious
+     - The top-plate and test-reset switches on the summing nodes are hv PMOS in an n-well on
+       vcm, driven by p1eb and prstb. The tid bench puts the leak across every NMOS that is off
+       in hold on the signal path (D2 moved the rest of them to PMOS).
+     - tid bench, project row tid_error at typ and ss_hot: 1.11 mV at typ (five leaves
+       extracted); the first cut with the leak across its NMOS off in hold, summing-node switches
+       included, 24.07 mV at typ and 23.30 mV at ss_hot (46ae6fd, schematic)
+   * - W8
+     - pm.sp and bootswitch.sp put no absorption branches on their cap_cmim.
+     - medium
+     - Both benches include branch files from tools/da_gen.tcl, which now also takes a top-level
+       cap_cmim as a root.
+     - benches/da_pm.inc, benches/da_bootswitch.inc; tests/da_gen.test root-1
+   * - P1
+     - The stress probe held gate-to-bulk to vdda, which the bootstrapped devices exceed by
+       design (4.95 V at typ with full scale, 7.2 V with the input at vdda).
+     - serious
+     - Gates are judged against their channel; the boosted devices' gate-to-bulk is printed.
+     - make stress: gate_bulk_max_v 7.02 V (xms), printed
+   * - P2
+     - phasegen and testmux configurations need locked limits of their own, and the tand row
+       barely depends on the mux.
+     - serious
+     - phasegen and testmux stay schematic in this step.
+     - signoff/polder-hold.toml (five layout keys)
+   * - P3
+     - CI already took 34 minutes, and each leaf that joins the whole-circuit configuration
+       lengthens sfdr, tand and the model bench.
+     - serious
+     - One sfdr run with the five leaves extracted was timed before their layout keys went in,
+       and CI's wall and CPU time are recorded in the datasheet.
+     - sfdr at typ with five leaves extracted, five mismatch samples beside it: 1320 s of CPU a
+       run (791 s with the core alone); the final CI run (datasheet, section 5)
+   * - P4
+     - po built after the latch overlapped p2 at reset entry for about three stage delays and
+       dropped for about 1 ns at reset exit.
+     - serious
+     - po is a phase of the non-overlap latch, (trk or rst) and not p2 in one gate followed by
+       p1's NOR2 with the delayed p1e, and p2 waits on po.
+     - phasegen bench at every corner: overlap 0, gap_2o_reset_ns 2.18 to 4.00 ns, po_exit_min_v
+       at vdda
+   * - D1
+     - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + |Vtp|
+       (1.9 V). A PMOS whose source and n-well sit on vcm conducts only while its gate is below
+       vcm - |Vtp|, so it opens as p1eb passes about 0.5 to 0.7 V (DC run of 20u/0.45u at typ:
+       under 0.1 uA above 0.7 V).
+     - minor
+     - The phasegen bench takes the early edge, and the gap to p2's fall, at p1eb = 0.7 V, the
+       highest vcm - |Vtp| of the corners.
+     - phasegen bench, lead_p1e_ns 2.46 to 5.51 ns
+   * - D2
+     - With the summing nodes on PMOS, the tid bench still gave 5.01 mV at typ and 5.49 mV at
+       ss_hot. The leaks across the bottom-plate reset, the output reset and the CMFB sense
+       refresh each added about 1.3 mV, since the loop holds the output only to about
+       1/(gm beta), 2 kOhm.
+     - serious
+     - Those switches are PMOS too: output reset and sense refresh in an n-well on vcm (pob),
+       the bottom-plate reset in an n-well on vdda (prstb), since the bottom plates reach vdda
+       with an overrange input.
+     - tid bench: 1.15 mV at typ and 1.60 mV at ss_hot (schematic), equal to the function bench
+   * - D3
+     - With only PMOS on the summing nodes nothing clamps them below vss: with both inputs at
+       vdda they sit near vcm - 2.4 V in hold, and the off PMOS there see 5.24 V gate to drain.
+     - serious
+     - Open. A junction clamp to vss would still leave 4.2 V.
+     - make stress; signoff/pending row summing-node-overrange
+   * - D4
+     - The phase generator with po had no DC operating point in ngspice in the track and reset
+       states (every node NaN), so no bench of the whole circuit started.
+     - serious
+     - p2 waits on po alone, which keeps a three-high PMOS stack, and po's gate has its parallel
+       PMOS pair at vdda. The operating points of the track, hold and idle states solve.
+     - function and tand benches at every corner in the final CI run
+

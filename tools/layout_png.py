@@ -1,5 +1,5 @@
 # =============================================================================
-# layout_png.py    picture of the drawn core leaves
+# layout_png.py    picture of the drawn leaves
 # =============================================================================
 
 import os
@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 GAP_UM = 20.0
-WIDTH, HEIGHT = 1400, 700
+WIDTH, HEIGHT = 1400, 420
 
 
 def main():
