@@ -14,8 +14,14 @@ SAR ADC of an optical-transceiver chip, in IHP SG13G2. The analog part runs on s
 3.3 V (3.0 to 3.6 V, -40 to 125 C) with cap_cmim sampling capacitors and rppd resistors. The
 input is sampled on the bottom plates of 1 pF per side and held by a fully differential
 folded-cascode amplifier in flip-around, so the held output equals the sampled input with no
-capacitor ratio. Every device on the amplifier's summing node has its far end on vcm, the node's
-own potential in hold, so an off switch there sees about 0 V and the hold node does not leak.
+capacitor ratio.
+
+Every switch on the amplifier's summing node has its far end on vcm, the node's own potential in
+hold, so an off switch there sees about 0 V and the hold node does not leak at 125 C. Every
+switch that is off in hold on the summing nodes, the bottom plates, the outputs and the CMFB's
+sense plates is an hv PMOS, whose radiation-induced leakage the study of TID failures in SAR
+ADCs (Sections 4 and 5) finds negligible, so the held charge and the output are not drained by
+the NMOS leakage that the study traced to the top-plate switch (section 5.2).
 
 A sequencer in SystemVerilog on sg13g2_stdcell at 1.2 V runs conversion mode, in which the
 track phase follows the sample clock, and a production test mode, in which a tester measures the
@@ -34,6 +40,7 @@ The signal path and the phase generation are shown below.
    vcm (1.2 V reference) -----------+  |  cmfb --+  +-- bias (constant gm, start-up)
                                        |
    clk_s, clk --> sequencer (1.2 V) --trk, rst, tmx--> kit buffers --> phasegen (3.3 V)
+                                                        p1, p1e, p2, po, prst, ptm and complements
 
 The blocks are listed in the table below, each one subcircuit under spice/.
 
@@ -41,14 +48,34 @@ The blocks are listed in the table below, each one subcircuit under spice/.
 block       content
 ==========  =====================================================================================
 bootswitch  bootstrapped NMOS input switch, one per side, boost capacitor in cap_cmim
-phasegen    level shifters from 1.2 to 3.3 V and the non-overlapping phases p1, p1e, p2, prst, ptm
+phasegen    level shifters from 1.2 to 3.3 V and the non-overlapping phases p1, p1e, p2, po, prst, ptm
 caparray    4 x 250 fF cap_cmim per side, common-centroid with dummies, and the phase switches
 holdamp     fully differential folded cascode, PMOS input, NMOS folding
-cmfb        switched-capacitor common-mode feedback, refreshed in track, active in hold
+cmfb        switched-capacitor common-mode feedback, refreshed in track and reset, active in hold
 bias        constant-gm reference with an rppd resistor and a start-up device
 testmux     sg13_hv transmission gates from outp, outn to atp, atn in test mode
 sequencer   rtl/sequencer.sv, conversion and test sequences with reset, ts and th counters
 ==========  =====================================================================================
+
+phasegen makes the switch phases below from trk, rst and tmx, each with its complement. Only the
+track phases may overlap each other, and every gap between a track phase and p2 lies between
+2 and 4 ns at every corner (section 5.4).
+
+=====  =====================================  ==========================================================
+phase  high                                   drives
+=====  =====================================  ==========================================================
+p1     track, falls 2.5 to 5.5 ns after p1e   bootswitches
+p1e    track, p1eb is its complement          top-plate PMOS (p1eb), which opens the sample
+p2     hold                                   flip switches, CMFB connection to the outputs
+po     track or reset (p1 or prst)            output-reset PMOS (pob), CMFB refresh (po on cmc, pob on the sense plates)
+prst   test-mode reset                        summing-node and bottom-plate reset PMOS (prstb)
+ptm    test mode, track and hold              test mux
+=====  =====================================  ==========================================================
+
+po keeps the amplifier in its track state through the test-mode reset and idle, with its
+outputs on vcm and its common-mode level refreshed, so the outputs and the SAR's capacitors
+never rail before a measurement. p2 waits on po, so po and p2 never overlap, also where the
+reset begins and ends.
 
 3 Ports
 =======
@@ -105,58 +132,144 @@ dielectric absorption at a tan d of 1.2e-3.
 5 Characteristics
 =================
 
+5.1 Rows
+--------
+
 The table below gives every row of the sign-off at every corner that it names, as the worst
 over its mismatch samples and swept loads. The rows and their limits are the specification's,
-apart from the project rows sar_capture, reset_exit, overrange_recovery and noise_estimate, and
-hold_error, the row of each drawn leaf alone. All figures come from one run, `bash .ci/run` (make
-test) in a fresh clone of commit 2971479, which gave SIGNOFF PASS for all three configurations.
-"Extracted core" means bootswitch and caparray extracted from their layout (capacitance only)
-with the other blocks as schematics and their estimated wire loads. Units are those of the
-limit.
+apart from the project rows sar_capture, reset_exit, overrange_recovery, tid_error and
+noise_estimate, and the row of each drawn leaf alone. All figures come from one run, `bash
+.ci/run` (make test) in a fresh clone of commit @@COMMIT@@, which gave SIGNOFF PASS for all six
+configurations. "Five leaves extracted" means bootswitch, caparray, holdamp, cmfb and bias
+simulated from their layout (capacitance only), with phasegen and testmux as schematics and their
+estimated wire loads. A drawn leaf's own row runs with that leaf extracted and the other leaves
+as schematics. Units are those of the limit.
 
 .. include:: results.rst
 
 The rows with samples were judged on five fixed-seed mismatch samples each: sfdr_mismatch gave
-102.3 to 107.1 dB at typ and droop 0.0029 to 0.0039 mV at ff_hot. The phase margins are the
-worst of the 2 pF and 10 pF loads, always the 2 pF load (pm_diff 83.0 deg at ff_cold, pm_cm
-85.8 deg at ss_cold). The bias settles within 1 % before the end of the 10 us supply ramp at
-every corner, so the startup figure is 0. Three planted faults were caught in the same run: the
-bias without its start-up device fails startup (10 us), the hold counter one cycle short fails
-logic (40 failed checks), and the n-side folding sink of the hold amplifier at 36u fails
-function_typ (9.15 mV). A fourth, the caparray without its west substrate ties, fails the kit's
-deck on LU.b in the caparray configuration.
+@@SFDR_MM@@ at typ and droop @@DROOP_MM@@ at ff_hot. The phase margins are the worst of the 2 pF
+and 10 pF loads, always the 2 pF load. The bias settles within 1 % before the end of the 10 us
+supply ramp at every corner, so the startup figure is below 0.1 us. Four planted faults were
+caught in the same run: the bias without its start-up device (schematic and layout) fails
+startup, the hold counter one cycle short fails logic, the n-side folding sink of the hold
+amplifier at 36u (schematic and layout) fails function_typ, and caparray without its west
+substrate ties fails the kit's deck on LU.b in the caparray configuration.
+
+5.2 Radiation-induced leakage
+-----------------------------
+
+The study of TID failures in SAR ADCs traced the failures to leakage across the NMOS top-plate
+switch, which it models as 1.5 MOhm. The tid bench is the function bench with that resistance
+across every NMOS that is off in hold and touches the signal path, which leaves the input
+switches and the CMFB's cmc refresh. The table below gives its figure beside the first cut
+(commit 46ae6fd), whose top-plate, test-reset, bottom-plate reset, output reset and sense-plate
+refresh switches were NMOS, on the same bench with the leak across each of them.
+
+===========================================  ===========  ===========  ==========================
+design                                       typ          ss_hot       run
+===========================================  ===========  ===========  ==========================
+polder-hold, five leaves extracted           @@TID_TYP@@  @@TID_SSH@@  tid bench, final CI run
+polder-hold, schematic                       1.15 mV      1.60 mV      tid bench, schematic
+first cut, schematic                         24.07 mV     23.30 mV     tid bench on 46ae6fd
+===========================================  ===========  ===========  ==========================
+
+The error of the first cut is a gain error. Leaks across the summing-node switches lose charge
+while the summing nodes step up to 0.34 V off vcm in the first 45 ns of hold, and leaks on the
+output side load the output, which the loop holds only to about 1/(gm beta), 2 kOhm. The project
+row tid_error holds the function row's 3.5 mV at typ and ss_hot.
+
+5.3 Device voltages
+-------------------
+
+The stress probe (make stress, benches/stress.sp with the probe written by
+tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the fastest
+edges, driven by the sequencer through phasegen, with the input at full scale, both inputs at
+vss, both at vdda, and split to the two rails. It judges every sg13_hv device's gate against its
+channel (the larger of |vgs| and |vgd|) and its drain against its source, held to vdda (3.6 V).
+The probe names every device terminal, so it runs on schematics. The table below gives the worst
+device of each leaf.
+
+==========  ==================  ==================  ==================================================
+leaf        gate to channel     drain to source     cause where over vdda
+==========  ==================  ==================  ==================================================
+bootswitch  3.69 V (xmn2)       3.76 V (xmn1)       clock feedthrough onto pg and x on the phase edges
+caparray    5.24 V (xmztn)      2.82 V (xmtn)       summing node at -1.63 V with both inputs at vdda
+phasegen    4.23 V (xmtrk4)     4.23 V (xmtrk3)     trk_lb coupled under vss on the trk edges
+holdamp     2.80 V (xmsu)       3.47 V (xmp0)
+cmfb        3.64 V (xmhpp)      1.21 V (xmrsp)      outputs overshoot vdda in overrange
+bias        3.60 V (xms3)       3.59 V (xms3)
+testmux     3.63 V (xmpp)       2.05 V (xmnp)       outputs overshoot vdda in overrange
+==========  ==================  ==================  ==================================================
+
+The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate on the boosted node over a bulk
+on vss, so their gate-to-bulk reaches 7.02 V (xms), and the boosted node's junctions (xmgd1's
+drain on g, the n-wells of xmc and xmpg on bt) reach 7.02 V against the substrate. These are
+printed and not limited, as in every bootstrapped switch. With both inputs at vdda the sampled
+common mode lies 2.4 V above vcm, so in hold the summing nodes sit near vcm - 2.4 V. Only PMOS
+touch them and none clamps them below vss, so the off PMOS there (gate at vdda) see 5.24 V.
+Every leaf over vdda stands in signoff/pending.
+
+5.4 Phases
+----------
+
+The table below gives phasegen's timing into 0.5 pF loads at every corner (phasegen bench,
+final CI run, schematic). The early edge is p1eb rising through 0.7 V, where the top-plate PMOS
+opens, since its source and n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the
+corners. The gaps are taken between half-supply crossings of p1, po and p2 and the early edge,
+and gap_2o_reset is the gap from p2 to po where a test-mode reset begins in hold.
+
+@@PHASES@@
+
+Each non-overlap delay is an rppd into a 150 fF cap_cmim, whose spread over the corners fits
+the 2 to 4 ns window where a MOS delay can't (design failures, phase gaps).
+
+5.5 Reset from the railed state
+-------------------------------
+
+make reset-rail runs the tan d bench at ss_cold on a copy of the tree with about 1 mV of offset
+planted in the hold amplifier (one folding sink 1 % narrow), every output forced to 2.87 V at
+the start and a 20 us reset, beside the unpatched tree (schematic). At the end of the reset the
+outputs sit at 1.19996 V and 1.19998 V and cmc at its refresh level of 0.888 V, and the fitted
+tan d is 1.2666 % against 1.2693 % unpatched. Before po, with both loops open through the reset,
+the same offset and a 20 us reset left the outputs at 2.869 V and 2.873 V (design review, W1).
+
+5.6 Plots
+---------
 
 The plot below shows the held differential output after a full-scale rising step at ss_cold,
-the corner where the settle row is worst (161.7 uV), as its deviation from the value at 500 ns
-with the 0.8 mV band from 400 ns (make plots, extracted core). The tail after 120 ns is the
-absorption of the sampling capacitors. The step at 518 ns is the SAR opening its switch.
+the corner where the settle row is worst (@@SETTLE_SSC@@), as its deviation from the value at
+500 ns with the 0.8 mV band from 400 ns (make plots, five leaves extracted). The tail after
+120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its
+switch.
 
 .. image:: settling.png
    :alt: held output deviation after a full-scale step, ss_cold
 
-The plot below shows the spectrum of the 64 coherent held samples at ff_hot, the worst corner of
-the sfdr row (99.2 dB, make plots, extracted core). The worst spur is the aliased third harmonic
-at bin 29. The figures are taken at reltol 1e-4, which puts a numerical floor near 77 dB under
-them. An earlier extracted ff_hot run at reltol 1e-5 gave the same 99.2 dB.
+The plot below shows the spectrum of the 64 coherent held samples at ff_hot (@@SFDR_FFH@@, make
+plots, five leaves extracted). The figures are taken at reltol 1e-4, which CI keeps because
+reltol 1e-5 doubles the CPU time. At reltol 1e-4 a held value can move by about 90 uV, which puts
+a numerical floor near 77 dB under the figure (an earlier schematic design gave 77.4 dB in one
+mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB over the same five samples at reltol 1e-5).
 
 .. image:: spectrum.png
    :alt: spectrum of 64 held samples at ff_hot
 
+5.7 Crossings of the ranges
+---------------------------
+
 Each block's shortest bench was also run once, outside CI, at the crossings of the
 specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives skewed
-against the transistors), on the schematic, by make crossings. Every row holds there, and
-doc/corners.rst lists the figures. Two design targets of the blocks are missed, without
-effect on any row:
+against the transistors), on the schematic, by make crossings at commit @@CROSS_COMMIT@@.
+doc/corners.rst lists the figures. @@CROSS_SUMMARY@@
 
-- the bootswitch's largest device voltage exceeds vdda by up to 77 mV for under a nanosecond on
-  the bench's 1 ns edges (3.66 V at ff_cold, bootswitch bench, extracted), which stands in
-  signoff/pending as out of reach after three attempts;
-- phasegen's non-overlap gaps are 1.72 to 1.83 ns at ff_cold (phasegen bench, `signoff sim
-  signoff/polder-hold.toml phasegen --corner ff_cold`, schematic), under the 2 ns target, with
-  no overlap of any phases, which also stands in signoff/pending.
+5.8 CI time
+-----------
 
-The CI run took 25 min 50 s of wall time and 8979 s of user CPU on 8 cores, against the
-specification's aim of 30 minutes.
+The CI run of section 5.1 took @@CI_WALL@@ of wall time and @@CI_CPU@@ of user CPU on 8 cores,
+against the ceiling of 60 minutes. Its longest bench is sfdr, about 1320 s of CPU for one run
+with the five leaves extracted (typ, timed beside its five mismatch samples before the three new
+layout keys went in), against 791 s with the core alone extracted.
 
 6 Noise
 =======
@@ -173,20 +286,12 @@ see the switches' noise unfiltered, and the integral does not settle as the band
 total is the root sum of squares. Flicker noise below 1 kHz adds about 15 uV in quadrature by
 an extrapolation of the density at 1 kHz, which was not simulated.
 
-The table below gives the estimate at every corner (noise bench, the CI run of section 5,
-extracted core). The project row noise_estimate
+The table below gives the estimate at every corner (noise bench, the CI run of section 5.1, five
+leaves extracted). The project row noise_estimate
 holds the total to the budget's target of 200 uV rms, against 508 uV rms of 10-bit quantisation
 noise over 1.8 Vpp.
 
-=======  ==============  =============  ==============
-corner   track (uV rms)  hold (uV rms)  total (uV rms)
-=======  ==============  =============  ==============
-typ      89.5            92.0           128.4
-ss_cold  75.4            77.0           107.8
-ss_hot   98.9            100.6          141.1
-ff_cold  82.7            85.9           119.2
-ff_hot   108.4           112.3          156.1
-=======  ==============  =============  ==============
+@@NOISE@@
 
 The largest contributors at typ are the 200 Ohm sources and the top-plate switches in track,
 and the amplifier's input pair and folding devices in hold. No device gave a negative or
@@ -197,12 +302,12 @@ undefined density, and the rppd resistors of the bias make their thermal and fli
 
 In test mode (mode high) the sequencer runs one measurement for each rising edge of start. The
 measurement has the phases below, in clk cycles of 100 ns. While no measurement tracks or
-holds, the array sits in reset.
+holds, the array sits in reset and the amplifier in its track state.
 
 =======  ==================  ===========================================================
 phase    length              state of the analog part
 =======  ==================  ===========================================================
-reset    5010 cycles         both plates of every Cs on vcm (prst), outputs reset to vcm
+reset    5010 cycles         both plates of every Cs on vcm (prst), outputs on vcm and CMFB refreshed (po)
 track    ts (1 to 10)        bottom plates on the input, outputs reset, test mux on (tmx)
 hold     th (8 to 512)       flip-around, test mux on, the tester reads atp - atn
 =======  ==================  ===========================================================
@@ -228,8 +333,8 @@ command                                     what runs
 make testmode TS=100n TH=51.2u              the product sequencer (5010-cycle reset) around the model at
                                             CORNER, printing the tester pins' held voltage at the end of
                                             the hold with the measured ts and th
-make testmode ... VIEW=transistors          the whole circuit at CORNER from the DC reset state, extracted
-                                            core (benches/testmode.sp)
+make testmode ... VIEW=transistors          the whole circuit at CORNER from the DC reset state, five
+                                            leaves extracted (benches/testmode.sp)
 make tandelta READINGS=tm.csv               the fit of the tester's readings (level_v,ts_s,th_s,error_v)
 make tandelta                               the model's readings over the whole tester grid at CORNER,
                                             fitted, against the ln law and the branches alone
@@ -243,28 +348,21 @@ operating point with rst asserted, which is the relaxed state that the product's
 and runs a sequencer build with a 4-cycle reset, so that a run costs the hold and not 500 us.
 
 The table below gives one measurement at typ, +0.9 V differential, TS 100 ns and TH 51.2 us, in
-both views (make testmode, then make testmode VIEW=transistors).
+both views (make testmode, then make testmode VIEW=transistors, at commit @@COMMIT@@).
 
-===========  ========  ========  ==========  ==========
-view         ts        th        held        held error
-===========  ========  ========  ==========  ==========
-model        100.0 ns  51.20 us  0.895640 V  -4360.0 uV
-transistors  102.9 ns  51.20 us  0.895645 V  -4354.9 uV
-===========  ========  ========  ==========  ==========
+@@TESTMODE@@
 
-The transistors' track is 2.9 ns longer than the code's, because the phase generator's p1 falls
+The transistors' track is @@TRACK_EXTRA@@ longer than the code's, because the phase generator's p1 falls
 after the sequencer's edge. The read is at the end of the hold (20 ns before p2 falls on the
 transistors).
 
-make tandelta at typ fits the model's 56 readings (ts 1, 2, 5 and 10 cycles, th 8 to 512 cycles,
-+-0.9 V) to tan d = 1.163e-3, -3.10 % against the bench value of 1.2e-3, with an intercept of
--448 uV. The same grid with the model's static error and droop set to 0, which leaves the five
-branches alone, fits to the same tan d, so the whole departure from the law is the branches'
-own. Five branches one a decade approximate the ln law only, and the departure depends on the
-grid. The plot below (tools/plots.tcl) shows the exact five-branch law, with the charge shared
-between Cs and the branches, over ten ts and seven th: the fit gives 1.151e-3, -4.05 %. On the
-tan d bench's own reads (ts 100 ns, th 0.8, 3.2 and 12.8 us) the branches and the law agree to
-about 0.1 %, and the transistors' fit is within 1.2 % at every corner (section 5).
+make tandelta at typ (commit @@COMMIT@@) fits the model's 56 readings (ts 1, 2, 5 and 10
+cycles, th 8 to 512 cycles, +-0.9 V) to @@TANDELTA@@. Five branches one a decade approximate
+the ln law only, and the departure depends on the grid. The plot below (make plots,
+tools/plots.tcl) shows the exact five-branch law, with the charge shared between Cs and the
+branches, over ten ts and seven th: the fit gives @@TANDFIT@@. On the tan d bench's own reads
+(ts 100 ns, th 0.8, 3.2 and 12.8 us) the branches and the law agree to about 0.1 %, and the
+transistors' fit is within @@TAND_WORST@@ at every corner (section 5.1).
 
 .. image:: tand_fit.png
    :alt: tan d fit on the five-branch law over the tester grid
@@ -280,7 +378,7 @@ exactly, v += (vc - v)(1 - exp(-dt/tau)). In reset both plates sit on vcm (vc = 
 vc follows vin - vcm, and in hold each side's charge Cs vc + sum Ck v is conserved, so the
 charge that the branches take comes out of vc. The held output adds the amplifier's offset,
 gain error and droop, and settles to the held value by slewing and then one pole. The outputs
-are reset to vcm outside hold, and atp and atn follow them while tmx is asserted and keep the
+sit on vcm outside hold, as po holds them in track and reset, and atp and atn follow them while tmx is asserted and keep the
 end of the hold on the tester's 10 pF. Icarus runs the whole tester grid, 56 measurements with
 the product's 500 us reset each, in about a quarter of a second.
 
@@ -290,38 +388,24 @@ benches/model_cs.sp reads Cs and the unit capacitance by an AC run of the caparr
 benches/model_hold.sp holds both levels in th_analog with the SAR load, the test mux and 10 pF,
 its absorption branches settled at the level, for the static error, the droop, the slew rate and
 the time constant. The tan d deck then runs on the transistors, and the model runs the same
-sequence with the short reset. The figure model.match_ratio is the worst over the six reads of
-the model's departure from the transistors' held error, divided by the larger of 10 % of that
-error and 50 uV. The planted
-fault holdamp_sink_mismatch (the n-side folding sink 36u against 40u) moves the bench's
-offset_uv from +12.0 to -8429.9 uV (model parameter run at typ on a patched copy) and fails the row function_typ.
+sequence with the short reset. The model's tester releases its reset and start about 180 ns
+later than the tan d deck, but both wait in the relaxed reset state, where nothing evolves, and
+read from their own sample time, so the reads do not depend on it. The figure
+model.match_ratio is the worst over the six reads of the model's departure from the
+transistors' held error, divided by the larger of 10 % of that error and 50 uV. The planted
+fault holdamp_sink_mismatch (the n-side folding sink 36u against 40u) fails the row
+function_typ.
 
 The table below gives the parameters and the figure at the three corners of the row model
-(model bench, the CI run of section 5, extracted core).
+(model bench, the CI run of section 5.1, five leaves extracted).
 
-=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
-corner   Cs (fF)  branch (fF)  slew (V/us)  tau (ns)  offset (uV)  gain error (ppm)  droop (uV/us)  match_ratio
-=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
-typ      1003.4   1.758        4.37         30.7      12.0         -203              0.004          0.124
-ss_cold  1102.2   1.932        3.31         34.0      8.5          -182              0.000          0.147
-ff_cold  904.1    1.583        4.53         25.6      17.1         -231              0.000          0.133
-=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
+@@MODEL@@
 
 The six reads at typ are given below, transistors against model.
 
-======  =======  ==============  =========  =====
-level   th       transistors     model      ratio
-======  =======  ==============  =========  =====
-+0.9 V  0.8 us   -1.6486 mV      -1.6690    0.124
-+0.9 V  3.2 us   -2.6011 mV      -2.5883    0.049
-+0.9 V  12.8 us  -3.4967 mV      -3.4778    0.054
--0.9 V  0.8 us   +1.6741 mV      +1.6930    0.113
--0.9 V  3.2 us   +2.6266 mV      +2.6123    0.054
--0.9 V  12.8 us  +3.5223 mV      +3.5019    0.058
-======  =======  ==============  =========  =====
+@@READS@@
 
-The model's first read is the largest departure, because its track lasts exactly the code's
-100 ns while the transistors' track is about 103 ns. Settling is complete long before the first
+@@READS_NOTE@@ Settling is complete long before the first
 read at 0.8 us, so slew and tau do not enter the figure.
 
 9 Sequencer
@@ -333,7 +417,8 @@ the sampling edge passes no register. The reset length is a parameter (5010 cycl
 product, 4 in the test-mode benches).
 
 The sequencer is judged by the row logic, the failures of two Icarus benches run by
-tools/logic.tcl, and by the flow rows, as given below (make logic, which runs the command
+tools/logic.tcl, and by the flow rows, as given below (the logic and flow benches of the CI run
+of section 5.1, which make logic runs alone; the command
 benches logic and flow of signoff/polder-hold.toml).
 
 ==========================  ===============================================================  =======
@@ -370,28 +455,44 @@ hold_count_short (the hold counter loaded one short) fails the row logic.
 10 Layout
 =========
 
-The core, one bootswitch and the caparray, is drawn by one Magic Tcl script (layout/core.tcl,
-make layout) with the kit's own device generators, every MOS as ng fingers of w/ng. Both leaves
-are DRC clean in the kit's KLayout deck and match their schematics in LVS, and every bench runs
-them extracted (capacitance only). The picture below (tools/layout_png.py, KLayout) shows
-bootswitch on the left and caparray on the right.
+Five leaves are drawn by Magic Tcl scripts with the kit's own device generators and a few shared
+drawing procedures (layout/draw.tcl): layout/core.tcl draws bootswitch and caparray, and
+layout/holdamp.tcl, cmfb.tcl and bias.tcl one leaf each (make layout). Every MOS is drawn as
+ng fingers of w/ng, rppd gets the EXTBlock that Magic leaves out, and substrate ties keep every
+N+ area outside a well within 20 um of a tie (LU.b). Every port and every net that a bench, a
+branch file or a nodeset names inside a leaf is labelled in its top cell, and make check-nets
+fails when one is missing from the extracted netlist. Each leaf is DRC clean in the kit's
+KLayout deck, matches its schematic in LVS, and is simulated extracted (capacitance only) in
+its own configuration and in every whole-circuit row. The picture below (tools/layout_png.py,
+KLayout) shows bootswitch, caparray, holdamp, cmfb and bias from left to right.
 
-.. image:: core_layout.png
-   :alt: core layout, bootswitch and caparray
+.. image:: layout.png
+   :alt: layout of the five drawn leaves
 
-The cells have the sizes below (signoff run of their configurations).
+The table below gives each leaf's size, its extracted devices (dummies included) and its wiring
+capacitance (the CI run of section 5.1).
 
-==========  =================  =========  =======  ==================
-cell        size               area       devices  wiring capacitance
-==========  =================  =========  =======  ==================
-bootswitch  96.4 x 29.2 um     2815 um2   13       127 fF
-caparray    112.0 x 120.5 um   13496 um2  36       396 fF
-==========  =================  =========  =======  ==================
+@@LAYOUT@@
 
-The caparray places its eight 250 fF units common-centroid (p n n p over n p p n) inside a ring
-of sixteen dummy units tied to vss. The top plates leave north on TopMetal2 and the bottom
-plates south on Metal4. The top-plate switches sit north of the array and the flip,
-output-reset and reset switches south, with the n side mirrored from the p side. Substrate ties
-keep every N+ area within 20 um of a tie (LU.b), and the planted fault that leaves out the west
-ties of caparray fails the kit's deck on LU.b. LU.b and the wide-metal spacing rules are judged
-by that deck alone, as signoff/pending states.
+Each leaf has the matching below.
+
+==========  ==========================================================================================
+leaf        matching
+==========  ==========================================================================================
+bootswitch  one switch, NMOS in one substrate-tie ring, each PMOS in a well ring of its own
+caparray    eight 250 fF units common-centroid (p n n p over n p p n) in a ring of sixteen dummies on
+            vss, top plates north on TopMetal2, bottom plates south on Metal4, the n side's switches
+            mirrored from the p side's, PMOS on the summing nodes and outputs in n-wells on vcm
+holdamp     input pair interdigitated ABBAABBA with end dummies in an n-well on tail, folding sinks,
+            cascodes and PMOS sources and cascodes ABBA with their twins, bias mirrors beside the
+            devices they feed, each differential rail flanked on both sides
+cmfb        four sense units common-centroid (p n over n p) in a ring of twelve dummies, refresh and
+            hold switches mirrored about the axis, sense plates within 0.02 fF of each other
+bias        xmn1 among xmn2 (B A B A A B A B) with end dummies, the three PMOS mirrors 1 2 3 3 2 1
+            with end dummies, rppd with a dummy strip each side
+==========  ==========================================================================================
+
+The planted fault that leaves out the west substrate ties of caparray fails the kit's deck on
+LU.b. LU.b and the wide-metal spacing rules are judged by that deck alone, as signoff/pending
+states. Magic's own DRC reported 96 MIM.e markers on the first caparray, which the kit's
+KLayout deck, the sign-off deck, does not report. Their cause has not been found.
