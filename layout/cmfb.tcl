@@ -23,27 +23,7 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
-# Dummy plates joined on Metal5 and TopMetal1, with a TopVia1 in every gap
-set ring {}
-for {set k 0} {$k < 3} {incr k} {
-    set next [expr {$k + 1}]
-    lappend ring [list $k 0 $next 0] [list $k 3 $next 3] [list 0 $k 0 $next] [list 3 $k 3 $next]
-}
-foreach link $ring {
-    lassign $link c1 r1 c2 r2
-    set xa [colx $c1]
-    set ya [rowy $r1]
-    set xb [colx $c2]
-    set yb [rowy $r2]
-    if {$r1 == $r2} {
-        rect m5 [expr {$xa + 6.0}] [expr {$ya - 2.0}] [expr {$xb - 6.0}] [expr {$ya + 2.0}]
-        rect m6 [expr {$xa + 5.5}] [expr {$ya - 2.0}] [expr {$xb - 5.5}] [expr {$ya + 2.0}]
-    } else {
-        rect m5 [expr {$xa - 2.0}] [expr {$ya + 6.0}] [expr {$xa + 2.0}] [expr {$yb - 6.0}]
-        rect m6 [expr {$xa - 2.0}] [expr {$ya + 5.5}] [expr {$xa + 2.0}] [expr {$yb - 5.5}]
-    }
-    pad via5 [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] 1.4 1.4
-}
+dummy_ring 4 4
 
 # -----------------------------------------------------------------------------
 # Plate wiring

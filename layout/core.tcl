@@ -27,28 +27,7 @@ for {set r 0} {$r < 4} {incr r} {
     }
 }
 
-# Dummy plates joined to each other on Metal5 and TopMetal1, with a TopVia1 in
-# every gap between two dummies.
-set ring {}
-for {set c 0} {$c < 5} {incr c} {lappend ring [list $c 0 [expr {$c + 1}] 0] [list $c 3 [expr {$c + 1}] 3]}
-for {set r 0} {$r < 3} {incr r} {lappend ring [list 0 $r 0 [expr {$r + 1}]] [list 5 $r 5 [expr {$r + 1}]]}
-foreach link $ring {
-    lassign $link c1 r1 c2 r2
-    set xa [colx $c1]
-    set ya [rowy $r1]
-    set xb [colx $c2]
-    set yb [rowy $r2]
-    set xm [expr {($xa + $xb) / 2.0}]
-    set ym [expr {($ya + $yb) / 2.0}]
-    if {$r1 == $r2} {
-        rect m5 [expr {$xa + 6.0}] [expr {$ya - 2.0}] [expr {$xb - 6.0}] [expr {$ya + 2.0}]
-        rect m6 [expr {$xa + 5.5}] [expr {$ya - 2.0}] [expr {$xb - 5.5}] [expr {$ya + 2.0}]
-    } else {
-        rect m5 [expr {$xa - 2.0}] [expr {$ya + 6.0}] [expr {$xa + 2.0}] [expr {$yb - 6.0}]
-        rect m6 [expr {$xa - 2.0}] [expr {$ya + 5.5}] [expr {$xa + 2.0}] [expr {$yb - 5.5}]
-    }
-    pad via5 $xm $ym 1.4 1.4
-}
+dummy_ring 6 4
 
 # -----------------------------------------------------------------------------
 # Plate wiring

@@ -141,3 +141,32 @@ proc capacitor {top cell size} {
     load $top
     return $cell
 }
+
+# Ring of dummy units around a grid, their plates joined on Metal5 and TopMetal1 with a TopVia1
+# in every gap. colx and rowy, defined by the calling script, give the units' centres.
+proc dummy_ring {columns rows} {
+    set last_c [expr {$columns - 1}]
+    set last_r [expr {$rows - 1}]
+    set links {}
+    for {set c 0} {$c < $last_c} {incr c} {
+        lappend links [list $c 0 [expr {$c + 1}] 0] [list $c $last_r [expr {$c + 1}] $last_r]
+    }
+    for {set r 0} {$r < $last_r} {incr r} {
+        lappend links [list 0 $r 0 [expr {$r + 1}]] [list $last_c $r $last_c [expr {$r + 1}]]
+    }
+    foreach link $links {
+        lassign $link c1 r1 c2 r2
+        set xa [colx $c1]
+        set ya [rowy $r1]
+        set xb [colx $c2]
+        set yb [rowy $r2]
+        if {$r1 == $r2} {
+            rect m5 [expr {$xa + 6.0}] [expr {$ya - 2.0}] [expr {$xb - 6.0}] [expr {$ya + 2.0}]
+            rect m6 [expr {$xa + 5.5}] [expr {$ya - 2.0}] [expr {$xb - 5.5}] [expr {$ya + 2.0}]
+        } else {
+            rect m5 [expr {$xa - 2.0}] [expr {$ya + 6.0}] [expr {$xa + 2.0}] [expr {$yb - 6.0}]
+            rect m6 [expr {$xa - 2.0}] [expr {$ya + 5.5}] [expr {$xa + 2.0}] [expr {$yb - 5.5}]
+        }
+        pad via5 [expr {($xa + $xb) / 2.0}] [expr {($ya + $yb) / 2.0}] 1.4 1.4
+    }
+}
