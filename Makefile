@@ -211,13 +211,19 @@ sim: all
 test-tcl:
 	$(TCLSH) tests/all.tcl
 
-# The configurations run side by side, since the two drawn leaves' runs are short and would
-# otherwise wait for the whole circuit's. Each log is printed whole once every run has ended.
+# The configurations run side by side, since the drawn leaves' runs are short and would
+# otherwise wait for the whole circuit's. The whole circuit takes twelve jobs, so that its ten
+# sfdr runs, the longest, start together, and each leaf two. Each log is printed whole once every
+# run has ended.
+JOBS_WHOLE := 12
+JOBS_LEAF  := 2
+
 signoff: all
 	mkdir -p $(BUILD)/logs
 	pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
+	  jobs=$(JOBS_LEAF); [ $$config = $(CONFIG) ] && jobs=$(JOBS_WHOLE); \
+	  signoff run -j $$jobs $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \
 	status=0; \

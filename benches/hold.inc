@@ -70,6 +70,11 @@ xwire_p2b  p2b   0 cparasitic c=30f
 * level rests on leakage. The nodeset starts it where the whole-circuit benches do, and is a
 * start only (the same operating point is found without it at ss_cold).
 .nodeset v(xswp.bt)=3.1 v(xswn.bt)=3.1 v(xswp.g)=3.1 v(xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xphase.e1)=1 v(xphase.e2)=1 v(xphase.h1)=1
++ v(xphase.h2)=1 v(xphase.o1)=1 v(xphase.o2)=1
++ v(xphase.o3)=1 v(xphase.q1)=1 v(xphase.q2)=1
 
 * ----------------------------------------------------------------------------
 * SAR load

@@ -50,6 +50,11 @@ ctppos atp_pos 0 10p
 ctnpos atn_pos 0 10p
 
 .nodeset v(xpos.xswp.bt)=3.1 v(xpos.xswn.bt)=3.1 v(xpos.xswp.g)=3.1 v(xpos.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xpos.xphase.e1)=1 v(xpos.xphase.e2)=1 v(xpos.xphase.h1)=1
++ v(xpos.xphase.h2)=1 v(xpos.xphase.o1)=1 v(xpos.xphase.o2)=1
++ v(xpos.xphase.o3)=1 v(xpos.xphase.q1)=1 v(xpos.xphase.q2)=1
 
 * ----------------------------------------------------------------------------
 * Level -FS
@@ -71,6 +76,11 @@ ctpneg atp_neg 0 10p
 ctnneg atn_neg 0 10p
 
 .nodeset v(xneg.xswp.bt)=3.1 v(xneg.xswn.bt)=3.1 v(xneg.xswp.g)=3.1 v(xneg.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xneg.xphase.e1)=1 v(xneg.xphase.e2)=1 v(xneg.xphase.h1)=1
++ v(xneg.xphase.h2)=1 v(xneg.xphase.o1)=1 v(xneg.xphase.o2)=1
++ v(xneg.xphase.o3)=1 v(xneg.xphase.q1)=1 v(xneg.xphase.q2)=1
 
 .control
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)

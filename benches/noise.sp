@@ -49,6 +49,11 @@ ctntrk atn_trk 0 10p
 
 * Boost capacitor start, as in the whole-circuit benches
 .nodeset v(xtrack.xswp.bt)=3.1 v(xtrack.xswn.bt)=3.1 v(xtrack.xswp.g)=3.1 v(xtrack.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xtrack.xphase.e1)=1 v(xtrack.xphase.e2)=1 v(xtrack.xphase.h1)=1
++ v(xtrack.xphase.h2)=1 v(xtrack.xphase.o1)=1 v(xtrack.xphase.o2)=1
++ v(xtrack.xphase.o3)=1 v(xtrack.xphase.q1)=1 v(xtrack.xphase.q2)=1
 
 * Differential voltage across both Cs, bottom plate to top plate
 etrkp  cs_mid  0      xtrack.bpp  xtrack.sump 1
@@ -69,6 +74,11 @@ rtmxhld tmx_hld 0 50
 
 xhold vdda 0 vddd vcm_hld vinp_hld vinn_hld outp_hld outn_hld atp_hld atn_hld
 + trk_hld rst_hld tmx_hld th_analog
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. The nodeset is a start only.
+.nodeset v(xhold.xphase.e1)=1 v(xhold.xphase.e2)=1 v(xhold.xphase.h1)=1
++ v(xhold.xphase.h2)=1 v(xhold.xphase.o1)=1 v(xhold.xphase.o2)=1
++ v(xhold.xphase.o3)=1 v(xhold.xphase.q1)=1 v(xhold.xphase.q2)=1
 
 * SAR sampling, as before its switch opens at 518 ns into hold
 vsarhld  sar_hld    0 {vdd}

@@ -80,6 +80,11 @@ ctnpos atn_pos 0 10p
 * Boost capacitors: a start for the operating point only
 .nodeset v(xpos.xana.xswp.bt)=3.1 v(xpos.xana.xswn.bt)=3.1 v(xpos.xana.xswp.g)=3.1
 + v(xpos.xana.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xpos.xana.xphase.e1)=1 v(xpos.xana.xphase.e2)=1 v(xpos.xana.xphase.h1)=1
++ v(xpos.xana.xphase.h2)=1 v(xpos.xana.xphase.o1)=1 v(xpos.xana.xphase.o2)=1
++ v(xpos.xana.xphase.o3)=1 v(xpos.xana.xphase.q1)=1 v(xpos.xana.xphase.q2)=1
 
 * ----------------------------------------------------------------------------
 * Level -FS
@@ -105,6 +110,11 @@ ctnneg atn_neg 0 10p
 
 * Boost capacitors: a start for the operating point only
 .nodeset v(xneg.xswp.bt)=3.1 v(xneg.xswn.bt)=3.1 v(xneg.xswp.g)=3.1 v(xneg.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xneg.xphase.e1)=1 v(xneg.xphase.e2)=1 v(xneg.xphase.h1)=1
++ v(xneg.xphase.h2)=1 v(xneg.xphase.o1)=1 v(xneg.xphase.o2)=1
++ v(xneg.xphase.o3)=1 v(xneg.xphase.q1)=1 v(xneg.xphase.q2)=1
 
 .control
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)

@@ -84,6 +84,11 @@ ctn atn 0 10p
 * Boost capacitors: a start for the operating point only
 .nodeset v(xdut.xana.xswp.bt)=3.1 v(xdut.xana.xswn.bt)=3.1 v(xdut.xana.xswp.g)=3.1
 + v(xdut.xana.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xdut.xana.xphase.e1)=1 v(xdut.xana.xphase.e2)=1 v(xdut.xana.xphase.h1)=1
++ v(xdut.xana.xphase.h2)=1 v(xdut.xana.xphase.o1)=1 v(xdut.xana.xphase.o2)=1
++ v(xdut.xana.xphase.o3)=1 v(xdut.xana.xphase.q1)=1 v(xdut.xana.xphase.q2)=1
 
 * Reset ends near 1.05 us; the run stops 200 ns after the hold.
 .param tstop={1.1u + (ts_cycles + th_cycles)*100n + 200n}

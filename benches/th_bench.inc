@@ -42,6 +42,11 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 * DC level rests on leakage and Newton fails from a zero start. The nodeset is a start only.
 .nodeset v(xdut.xana.xswp.bt)=3.1 v(xdut.xana.xswn.bt)=3.1 v(xdut.xana.xswp.g)=3.1
 + v(xdut.xana.xswn.g)=3.1
+* phasegen's stack nodes between two off PMOS rest on leakage, and gmin stepping ran into NaN
+* from them in some states and corners. This nodeset is a start only, as the one above.
+.nodeset v(xdut.xana.xphase.e1)=1 v(xdut.xana.xphase.e2)=1 v(xdut.xana.xphase.h1)=1
++ v(xdut.xana.xphase.h2)=1 v(xdut.xana.xphase.o1)=1 v(xdut.xana.xphase.o2)=1
++ v(xdut.xana.xphase.o3)=1 v(xdut.xana.xphase.q1)=1 v(xdut.xana.xphase.q2)=1
 
 * ----------------------------------------------------------------------------
 * Loads

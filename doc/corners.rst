@@ -52,9 +52,9 @@ asterisk misses its limit, target or window.
 bench       figure                   ss_cold_3v6  ff_hot_3v0  ss_passive_bcs  ff_passive_wcs  limit
 ==========  =======================  ===========  ==========  ==============  ==============  =======================
 bootswitch  ron_max_ohm              54.52        95.66       73.59           62.84           <= 150 Ohm (target)
-phasegen    lead_p1e_ns              2.786        4.928       3.765           3.345           >= 1 ns (target)
-phasegen    gap_min_ns               2.963        2.686       2.632           2.873           >= 2 ns (target)
-phasegen    gap_max_ns               3.116        2.864       2.833           2.996           <= 4 ns (target)
+phasegen    lead_p1e_ns              2.792        4.95        3.774           3.359           >= 1 ns (target)
+phasegen    gap_min_ns               2.115        3.199       2.723           2.255           >= 2 ns (target)
+phasegen    gap_max_ns               2.541        3.933       3.308           2.747           <= 4 ns (target)
 holdamp     gain_db                  78.5         77.3        78.43           78.55           >= 74 dB (target)
 holdamp     idd_ua                   200.1        200.1       199.9           200.2           <= 350 uA (target)
 testmux     ron_max_ohm              239.1        483.7       398.3           286             <= 1000 Ohm (target)
@@ -64,7 +64,7 @@ pm          pm_cm_deg (cload=2p)     85.65        86.16       86.05           85
 pm          pm_cm_deg (cload=10p)    89.27        89.37       89.34           89.3            >= 55 deg
 startup     settle_us                0            0           0               0               <= 5 us
 startup     ibias_ua                 7.432        13.48       11.36           8.203           6.8 to 14.5 uA (window)
-settle      dev_mv                   0.162        0.1608      0.162           0.1617          <= 0.8 mV
+settle      dev_mv                   0.162        0.1608      0.1619          0.1618          <= 0.8 mV
 ==========  =======================  ===========  ==========  ==============  ==============  =======================
 
 3 Findings

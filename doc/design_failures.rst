@@ -147,10 +147,25 @@ come from the schematic at the typical corner unless a note says otherwise.
        Attempt 1, the pair at 2.6 um length: 2.18 to 2.92 ns at ff_cold but 4.88 to 6.33 ns at
        ss_hot. Attempt 2, each pair replaced by an inverter, a 24u/0.5u rppd into a 10u cap_cmim
        and an inverter: 1.88 to 2.38 ns at ff_cold, 3.50 to 4.28 ns at ss_hot, since the driver
-       and the receiver still spread like MOS (phasegen bench, schematic).
-     - Attempt 3: a 4u/8u driver so that the resistor dominates, the two delays set apart (po
-       line 56u/1u, p2 line 49u/1u), p1eb's pull-down at 8u and p1e_i's pull-ups at 10u. The
-       gaps are 2.10 to 3.98 ns at every corner.
+       and the receiver still spread like MOS. Attempt 3, a 4u/8u driver so that the resistor
+       dominates, the two delays set apart (po line 56u/1u, p2 line 49u/1u), p1eb's pull-down
+       at 8u and p1e_i's pull-ups at 10u: 2.10 to 3.98 ns at every corner (phasegen bench,
+       schematic). In the CI run of that design the hold bench at ss_cold and ff_cold and the
+       function bench at ff_cold found no operating point, ngspice stopping on the delay node,
+       and with the cap_cmim turned round, with the rppd's body on vdda, and with an NMOS gate
+       capacitor in its place one to three other decks of the 62 failed instead.
+     - The slow pairs are back, with the wider p1e_i pull-ups and the stronger p1eb pull-down
+       kept, and all 62 decks' operating points solve. The gaps are 1.72 to 2.07 ns at
+       ff_cold and 3.79 to 4.65 ns at ss_hot, with no overlap, and the target stands in
+       signoff/pending as out of reach after three attempts.
+   * - Operating points lost on phasegen's stack nodes
+     - With the slow pairs back, the stress bench (schematic, ff_cold) found no operating point,
+       though every extracted deck did. phasegen's series nodes between two off PMOS (e1, e2,
+       h1, h2, o1 to o3, q1, q2) rest on leakage near 1 V, and gmin stepping ran into NaN from
+       them. A lower node shunt (1 TOhm) solved it but distorts the slowest absorption branch.
+     - Every bench that instantiates phasegen gives those nodes a nodeset of 1 V, a start only
+       as for the boost nodes. The operating points of all 63 decks of the whole circuit, the
+       hold bench and the stress bench solve at every corner.
    * - Held output loaded by the leak of the output-side NMOS
      - With PMOS on the summing nodes the tid bench still gave 5.01 mV at typ. The study's
        1.5 MOhm across the bottom-plate reset, the output reset and the CMFB sense refresh

@@ -120,7 +120,7 @@ The table below lists every finding.
      - The SAR samples on the edge that resets the held output, so a late SAR switch captures
        vcm.
      - serious
-     - The SAR must open its sampling switch between 500 and 540 ns into hold (README, ports).
+     - The SAR must open its sampling switch between 500 and 540 ns into hold (datasheet, section 3).
        The bench load samples on its bottom plates, opens at 518 to 520 ns, and the function
        bench reads its captured voltage.
      - function bench, sar_err_mv, held to 3.5 mV by the project row sar_capture (0.96 mV at
@@ -129,7 +129,7 @@ The table below lists every finding.
      - In test mode a SAR following clk_s reconnects a 2 pF capacitor at vcm every microsecond
        during the measured hold.
      - serious
-     - clk_s must be held low throughout test mode (README, ports), so the SAR load stays
+     - clk_s must be held low throughout test mode (datasheet, section 3), so the SAR load stays
        connected. The tand bench holds clk_s low and keeps its SAR load sampling throughout.
      - tand bench
    * - V1
@@ -163,7 +163,7 @@ The table below lists every finding.
        floor near 77 dB.
      - minor
      - CI keeps reltol 1e-4, since reltol 1e-5 doubles the CPU time. The floor is stated here
-       and in the README, and the worst corner was rerun once at reltol 1e-5 on the extracted
+       and in the datasheet, and the worst corner was rerun once at reltol 1e-5 on the extracted
        core.
      - sfdr bench at ff_hot, extracted: 99.2 dB at reltol 1e-5, equal to the CI figure of
        99.2 dB at reltol 1e-4
@@ -189,7 +189,7 @@ The table below lists every finding.
        mismatch: 106.9 dB at ss_cold, 105.8 dB at ss_hot and ff_cold, 99.6 dB at ff_hot.
      - serious
      - The sfdr row runs at every corner in CI, and sfdr_mismatch at typ over five samples.
-     - sfdr bench at every corner and five samples, extracted (README, section 2)
+     - sfdr bench at every corner and five samples, extracted (datasheet, section 5.1)
    * - V7
      - The branch files and nodesets name hierarchical nodes that were never checked, ngspice
        takes an unknown name as a new node, and the hold bench's blocks sit at its top level,
@@ -225,8 +225,9 @@ The table below lists every finding.
        and the configurations ran one after another.
      - serious
      - The configurations run side by side. One extracted sfdr run takes 791 s of CPU and one
-       tand run 111 s (typ), and CI's wall and CPU time are recorded in the README.
-     - README, section 2 (27 min 48 s of wall time and 9762 s of user CPU on 8 cores)
+       tand run 111 s (typ), and CI's wall and CPU time are recorded in the datasheet.
+     - a CI run of 27 min 48 s of wall time and 9762 s of user CPU on 8 cores (core extracted);
+       datasheet, section 5.8
    * - W1
      - In the test-mode reset and idle, p1 and p2 were low, so the output reset, the CMFB refresh
        and the flip were open while prst tied both amplifier inputs to vcm. With about 1 mV of
@@ -236,8 +237,8 @@ The table below lists every finding.
      - po (p1 or prst) drives the output reset and the CMFB refresh, so the amplifier rests in
        its track state through the reset and idle.
      - make reset-rail (tests/cases/reset_rail.patch, ss_cold, schematic): from outputs railed
-       at 2.87 V, with the offset planted and a 20 us reset, outp 1.19996 V, outn 1.19998 V and
-       cmc 0.888 V 100 ns before track; tan d 1.2666 % against 1.2693 % unpatched
+       at 2.87 V, with the offset planted and a 20 us reset, outp 1.19989 V, outn 1.19998 V and
+       cmc 0.888 V 100 ns before track; tan d 1.2312 % against 1.2313 % unpatched
    * - W2
      - The bootswitch's stress figure came from a bench with ideal clocks and no bulk pairs.
      - serious
@@ -268,10 +269,12 @@ The table below lists every finding.
      - phasegen's gaps were 1.72 to 1.83 ns at ff_cold against its 2 to 4 ns target, and 4.04 ns
        at ss_hot. A MOS delay spreads about 2.5 times from ff_cold to ss_hot, the window 2 times.
      - medium
-     - Each non-overlap delay is an rppd into a cap_cmim between a strong driver and a receiver,
-       the two delays are set apart, and p1eb's pull-down and p1e_i's pull-up were widened.
-       Three attempts are recorded in the design failures.
-     - phasegen bench at every corner (schematic): gaps 2.10 to 3.98 ns, no overlap
+     - Three attempts, recorded in the design failures. The third, an rppd into a cap_cmim for
+       each delay, met the window at every corner but left operating points of the whole
+       circuit unsolvable in ngspice, so the slow pairs stay and the target is listed as out of
+       reach.
+     - phasegen bench at every corner (schematic): gaps 1.72 to 4.65 ns, no overlap;
+       signoff/pending row phasegen-gap
    * - W6
      - The README repeated the datasheet (ports, SAR rules, solver floor, CI time).
      - minor
@@ -285,9 +288,10 @@ The table below lists every finding.
      - The top-plate and test-reset switches on the summing nodes are hv PMOS in an n-well on
        vcm, driven by p1eb and prstb. The tid bench puts the leak across every NMOS that is off
        in hold on the signal path (D2 moved the rest of them to PMOS).
-     - tid bench, project row tid_error at typ and ss_hot: 1.11 mV at typ (five leaves
-       extracted); the first cut with the leak across its NMOS off in hold, summing-node switches
-       included, 24.07 mV at typ and 23.30 mV at ss_hot (46ae6fd, schematic)
+     - tid bench, project row tid_error at typ and ss_hot: @@TID_TYP@@ at typ and @@TID_SSH@@ at
+       ss_hot (final CI run, five leaves extracted); the first cut with the leak across its NMOS
+       off in hold, summing-node switches included, 24.07 mV at typ and 23.30 mV at ss_hot
+       (46ae6fd, schematic)
    * - W8
      - pm.sp and bootswitch.sp put no absorption branches on their cap_cmim.
      - medium
@@ -320,8 +324,8 @@ The table below lists every finding.
      - serious
      - po is a phase of the non-overlap latch, (trk or rst) and not p2 in one gate followed by
        p1's NOR2 with the delayed p1e, and p2 waits on po.
-     - phasegen bench at every corner: overlap 0, gap_2o_reset_ns 2.18 to 4.00 ns, po_exit_min_v
-       at vdda
+     - phasegen bench at every corner (final CI run): overlap 0, gap_2o_reset_ns @@GAP2O_RESET@@,
+       po_exit_min_v at vdda
    * - D1
      - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + |Vtp|
        (1.9 V). A PMOS whose source and n-well sit on vcm conducts only while its gate is below
@@ -330,7 +334,7 @@ The table below lists every finding.
      - minor
      - The phasegen bench takes the early edge, and the gap to p2's fall, at p1eb = 0.7 V, the
        highest vcm - |Vtp| of the corners.
-     - phasegen bench, lead_p1e_ns 2.46 to 5.51 ns
+     - phasegen bench, lead_p1e_ns @@LEAD@@ (final CI run)
    * - D2
      - With the summing nodes on PMOS, the tid bench still gave 5.01 mV at typ and 5.49 mV at
        ss_hot. The leaks across the bottom-plate reset, the output reset and the CMFB sense
@@ -340,7 +344,9 @@ The table below lists every finding.
      - Those switches are PMOS too: output reset and sense refresh in an n-well on vcm (pob),
        the bottom-plate reset in an n-well on vdda (prstb), since the bottom plates reach vdda
        with an overrange input.
-     - tid bench: 1.15 mV at typ and 1.60 mV at ss_hot (schematic), equal to the function bench
+     - tid bench: 1.15 mV at typ and 1.60 mV at ss_hot (schematic, with the rppd delays of the
+       third phase-gap attempt), equal to the function bench; final CI run @@TID_TYP@@ and
+       @@TID_SSH@@
    * - D3
      - With only PMOS on the summing nodes nothing clamps them below vss: with both inputs at
        vdda they sit near vcm - 2.4 V in hold, and the off PMOS there see 5.24 V gate to drain.
@@ -351,7 +357,8 @@ The table below lists every finding.
      - The phase generator with po had no DC operating point in ngspice in the track and reset
        states (every node NaN), so no bench of the whole circuit started.
      - serious
-     - p2 waits on po alone, which keeps a three-high PMOS stack, and po's gate has its parallel
-       PMOS pair at vdda. The operating points of the track, hold and idle states solve.
-     - function and tand benches at every corner in the final CI run
+     - p2 waits on po alone, which keeps a three-high PMOS stack, po's gate has its parallel
+       PMOS pair at vdda, and every bench that instantiates phasegen starts its stack nodes with
+       a nodeset (design failures).
+     - every whole-circuit and hold bench at every corner in the final CI run, and make stress
 

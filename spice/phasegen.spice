@@ -85,25 +85,18 @@ xmq4   q2      trk_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
-* The feedback is taken at the driven outputs, so the gaps include the drivers. Each delay is
-* an rppd into a cap_cmim, whose spread over the corners (about 1.5x) fits the 2 to 4 ns window
-* where a MOS delay (about 2.5x from ff_cold to ss_hot) can't. The strong first inverter keeps
-* the resistor dominant.
-* 4u/0.45u and 8u/0.4u drivers, 1u/0.45u and 2u/0.4u receivers
-* po line, 56u/1u rppd (14.6 kOhm) into 10u x 10u (150 fF): sets p2 after po, the shortest gap
-xmf1   po_f    po     vss  vss  sg13_hv_nmos w=4u   l=0.45u
-xmf2   po_f    po     vdda vdda sg13_hv_pmos w=8u   l=0.4u
-xrf1   po_f    po_r   vss  rppd w=1u l=56u
-xcf1   po_r    vss    cap_cmim w=10u l=10u
-xmf3   po_d    po_r   vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmf4   po_d    po_r   vdda vdda sg13_hv_pmos w=2u   l=0.4u
-* p2 line, 49u/1u rppd (12.7 kOhm): sets p1 and po after p2, of which p1 is the longest gap
-xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=4u   l=0.45u
-xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=8u   l=0.4u
-xrf2   p2_f    p2_r   vss  rppd w=1u l=49u
-xcf2   p2_r    vss    cap_cmim w=10u l=10u
-xmf7   p2_d    p2_r   vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmf8   p2_d    p2_r   vdda vdda sg13_hv_pmos w=2u   l=0.4u
+* The feedback is taken at the driven outputs, so the gaps include the drivers.
+* 0.5u/2u and 1u/2u: slow pairs that set most of each gap, about 2.7 ns at typ. An rppd into a
+* cap_cmim spreads less over the corners and met the 2 to 4 ns target, but left the operating
+* point of several whole-circuit benches unsolvable in ngspice.
+xmf1   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf2   po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf3   po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf4   po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
