@@ -195,11 +195,11 @@ leaf        gate to channel     drain to source     cause where over vdda
 ==========  ==================  ==================  ==================================================
 bootswitch  3.69 V (xmn2)       3.76 V (xmn1)       clock feedthrough onto pg and x on the phase edges
 caparray    5.24 V (xmztn)      2.82 V (xmtn)       summing node at -1.63 V with both inputs at vdda
-phasegen    4.23 V (xmtrk4)     4.23 V (xmtrk3)     trk_lb coupled under vss on the trk edges
-holdamp     2.80 V (xmsu)       3.47 V (xmp0)
-cmfb        3.64 V (xmhpp)      1.21 V (xmrsp)      outputs overshoot vdda in overrange
+phasegen    4.80 V (xmf7)       4.88 V (xmf8)       p2's edges couple the slow pair's weak nodes past the rails
+holdamp     2.80 V (xmsu)       3.43 V (xmp0)
+cmfb        3.63 V (xmhnp)      1.21 V (xmrsn)      outputs overshoot vdda in overrange
 bias        3.60 V (xms3)       3.59 V (xms3)
-testmux     3.63 V (xmpp)       2.05 V (xmnp)       outputs overshoot vdda in overrange
+testmux     3.64 V (xmpn)       2.06 V (xmnn)       outputs overshoot vdda in overrange
 ==========  ==================  ==================  ==================================================
 
 The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate on the boosted node over a bulk
