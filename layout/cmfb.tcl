@@ -17,13 +17,7 @@ set core {{n p} {p n}}
 proc colx {c} {return [expr {($c - 1.5) * $::pitch}]}
 proc rowy {r} {return [expr {($r + 0.5) * $::pitch}]}
 
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 4} {incr c} {
-        getcell $unit child 0 0 parent [colx $c]um [rowy $r]um
-    }
-}
-
-dummy_ring 4 4
+unit_array $unit 4 4
 
 # -----------------------------------------------------------------------------
 # Plate wiring

@@ -21,13 +21,7 @@ set core {{n p p n} {p n n p}}
 proc colx {c} {return [expr {($c - 2.5) * $::pitch}]}
 proc rowy {r} {return [expr {($r + 0.5) * $::pitch}]}
 
-for {set r 0} {$r < 4} {incr r} {
-    for {set c 0} {$c < 6} {incr c} {
-        getcell $unit child 0 0 parent [colx $c]um [rowy $r]um
-    }
-}
-
-dummy_ring 6 4
+unit_array $unit 6 4
 
 # -----------------------------------------------------------------------------
 # Plate wiring

@@ -34,16 +34,27 @@ proc rail {name y x1 x2 {width 0.8}} {
     return $y
 }
 
-# Ring of substrate ties, 0.6 wide, given by its outer edge
-proc ties {x1 y1 x2 y2} {
+# Ring of taps, 0.6 wide, given by its outer edge
+proc tap_ring {diffusion contact x1 y1 x2 y2} {
     set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
     lassign $inner u1 v1 u2 v2
     foreach side [list "$x1 $y1 $x2 $v1" "$x1 $v2 $x2 $y2" "$x1 $y1 $u1 $y2" "$u2 $y1 $x2 $y2"] {
         lassign $side a b c d
-        rect hvpsd $a $b $c $d
+        rect $diffusion $a $b $c $d
         rect m1 $a $b $c $d
-        rect hvpsc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+        rect $contact [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
     }
+}
+
+# Ring of substrate ties
+proc ties {x1 y1 x2 y2} {
+    tap_ring hvpsd hvpsc $x1 $y1 $x2 $y2
+}
+
+# Ring of N+ well taps in an n-well of its own
+proc wells {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
+    tap_ring hvnsd hvnsc $x1 $y1 $x2 $y2
 }
 
 # Via stack from Metal3 up to TopMetal1 (m6) or TopMetal2 (m7) at one point
@@ -142,9 +153,15 @@ proc capacitor {top cell size} {
     return $cell
 }
 
-# Ring of dummy units around a grid, their plates joined on Metal5 and TopMetal1 with a TopVia1
-# in every gap. colx and rowy, defined by the calling script, give the units' centres.
-proc dummy_ring {columns rows} {
+# Units on the grid of colx and rowy, which the calling script defines, with the outer ring
+# of dummies joined on Metal5 and TopMetal1 and a TopVia1 in every gap
+proc unit_array {unit columns rows} {
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            getcell $unit child 0 0 parent [colx $c]um [rowy $r]um
+        }
+    }
+
     set last_c [expr {$columns - 1}]
     set last_r [expr {$rows - 1}]
     set links {}

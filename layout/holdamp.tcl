@@ -138,19 +138,6 @@ proc row_width {regions} {
     return $width
 }
 
-# Ring of N+ well taps, 0.6 wide, given by its outer edge, in an n-well of its own
-proc wells {x1 y1 x2 y2} {
-    rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
-    set inner [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
-    lassign $inner u1 v1 u2 v2
-    foreach side [list "$x1 $y1 $x2 $v1" "$x1 $v2 $x2 $y2" "$x1 $y1 $u1 $y2" "$u2 $y1 $x2 $y2"] {
-        lassign $side a b c d
-        rect hvnsd $a $b $c $d
-        rect m1 $a $b $c $d
-        rect hvnsc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
-    }
-}
-
 # Metal2 drop from a ring at (x, y) to the rail at yrail
 proc tap {x y yrail} {
     pad via1 $x $y 0.3 0.3

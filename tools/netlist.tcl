@@ -139,3 +139,22 @@ proc walk_element {name flat model params visit} {
     }
 }
 
+# Reads the arguments OUT INSTANCE ... -- NETLIST ..., calls visit for every element under each
+# instance, and returns OUT, the instances and the netlists.
+proc walk_arguments {arguments usage visit} {
+    set split [lsearch -exact $arguments --]
+    if {[llength $arguments] < 4 || $split < 2} {
+        fail "usage: $usage"
+    }
+    set roots    [lrange $arguments 1 [expr {$split - 1}]]
+    set netlists [lrange $arguments [expr {$split + 1}] end]
+    set toplevel {}
+    foreach path $netlists {
+        set toplevel [dict merge $toplevel [read_netlist $path]]
+    }
+    foreach root $roots {
+        walk_instance $toplevel [string tolower $root] $visit
+    }
+    return [list [lindex $arguments 0] $roots $netlists]
+}
+
