@@ -25,8 +25,8 @@ proc fail {message} {
 # Corners
 # -----------------------------------------------------------------------------
 
-# The settle row is drawn where it is worst, so every corner runs. The sfdr row is worst at
-# ff_hot (extracted core, 99.2 dB), and one run takes about 10 minutes of CPU, so that corner
+# The settle row is drawn where it is worst, so every corner runs. The sfdr row has been worst
+# at ff_hot, and one run takes about 22 minutes of CPU with five leaves extracted, so that corner
 # alone runs.
 set settle_corners  {typ ss_cold ss_hot ff_cold ff_hot}
 set spectrum_corner ff_hot
@@ -35,7 +35,7 @@ set spectrum_corner ff_hot
 # Configuration
 # -----------------------------------------------------------------------------
 
-# The configuration includes the project's own, so the plots simulate the same extracted core
+# The configuration includes the project's own, so the plots simulate the same extracted leaves
 # as the sign-off.
 set config [file join $out plots.toml]
 file mkdir $out
@@ -217,7 +217,7 @@ if {"settling" in $only} {
     if {![file exists [file join $folder settling.raw]]} {
         fail "no settling.raw in $folder"
     }
-    set view "$worst, extracted core"
+    set view "$worst, five leaves extracted"
     set shown [format %.1f $worst_uv]
     draw $folder [subst -nocommands {
 load settling.raw
@@ -267,7 +267,7 @@ if {"spectrum" in $only} {
         fail "$bins_path holds [expr {[llength $bins] / 2}] bins, not 32"
     }
     write_raw [file join $folder spectrum.raw] spectrum {bin level_dbc} [list $bins $levels]
-    set view "$spectrum_corner, extracted core"
+    set view "$spectrum_corner, five leaves extracted"
     set shown_sfdr [format %.1f $sfdr]
     draw $folder [subst -nocommands {
 load spectrum.raw

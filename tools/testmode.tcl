@@ -167,7 +167,7 @@ proc testmode::run_model {settings} {
         sampled_v [dict get $figures sampled_v] held_v [dict get $figures held_v]]
 }
 
-# The whole circuit from the DC reset state, through signoff so that the drawn core is extracted
+# The whole circuit from the DC reset state, through signoff so that the drawn leaves are extracted
 proc testmode::run_transistors {settings} {
     lassign [signoff_sim testmode [dict get $settings corner] build/testmode/run [list \
         --at ts_cycles=[dict get $settings ts_cycles] \
