@@ -139,7 +139,7 @@ The table below gives every row of the sign-off at every corner that it names, a
 over its mismatch samples and swept loads. The rows and their limits are the specification's,
 apart from the project rows sar_capture, reset_exit, overrange_recovery, tid_error and
 noise_estimate, and the row of each drawn leaf alone. All figures come from one run, `bash
-.ci/run` (make test) in a fresh clone of commit @@COMMIT@@, which gave SIGNOFF PASS for all six
+.ci/run` (make test) in a fresh clone of commit 22c6dec, which gave SIGNOFF PASS for all six
 configurations. "Five leaves extracted" means bootswitch, caparray, holdamp, cmfb and bias
 simulated from their layout (capacitance only), with phasegen and testmux as schematics and their
 estimated wire loads. A drawn leaf's own row runs with that leaf extracted and the other leaves
@@ -148,13 +148,13 @@ as schematics. Units are those of the limit.
 .. include:: results.rst
 
 The rows with samples were judged on five fixed-seed mismatch samples each: sfdr_mismatch gave
-@@SFDR_MM@@ at typ and droop @@DROOP_MM@@ at ff_hot. The phase margins are the worst of the 2 pF
-and 10 pF loads, always the 2 pF load. The bias settles within 1 % before the end of the 10 us
-supply ramp at every corner, so the startup figure is below 0.1 us. Four planted faults were
-caught in the same run: the bias without its start-up device (schematic and layout) fails
-startup, the hold counter one cycle short fails logic, the n-side folding sink of the hold
-amplifier at 36u (schematic and layout) fails function_typ, and caparray without its west
-substrate ties fails the kit's deck on LU.b in the caparray configuration.
+106.9 to 107.1 dB at typ and droop 0.0041 to 0.0042 mV at ff_hot. The phase margins are the
+worst of the 2 pF and 10 pF loads, always the 2 pF load. The bias settles within 1 % before the
+end of the 10 us supply ramp at every corner, so the startup figure is below 0.1 us. Four
+planted faults were caught in the same run: the bias without its start-up device (schematic and
+layout) fails startup, the hold counter one cycle short fails logic, the n-side folding sink of
+the hold amplifier at 36u (schematic and layout) fails function_typ, and caparray without its
+west substrate ties fails the kit's deck on LU.b in the caparray configuration.
 
 5.2 Radiation-induced leakage
 -----------------------------
@@ -166,13 +166,12 @@ switches and the CMFB's cmc refresh. The table below gives its figure beside the
 (commit 46ae6fd), whose top-plate, test-reset, bottom-plate reset, output reset and sense-plate
 refresh switches were NMOS, on the same bench with the leak across each of them.
 
-===========================================  ===========  ===========  ==========================
-design                                       typ          ss_hot       run
-===========================================  ===========  ===========  ==========================
-polder-hold, five leaves extracted           @@TID_TYP@@  @@TID_SSH@@  tid bench, final CI run
-polder-hold, schematic                       1.15 mV      1.60 mV      tid bench, schematic
-first cut, schematic                         24.07 mV     23.30 mV     tid bench on 46ae6fd
-===========================================  ===========  ===========  ==========================
+===================================  ========  ========  =========================================
+design                               typ       ss_hot    run
+===================================  ========  ========  =========================================
+polder-hold, five leaves extracted   1.11 mV   1.88 mV   tid bench, the CI run of section 5.1
+first cut, schematic                 24.07 mV  23.30 mV  tid bench on 46ae6fd
+===================================  ========  ========  =========================================
 
 The error of the first cut is a gain error. Leaks across the summing-node switches lose charge
 while the summing nodes step up to 0.34 V off vcm in the first 45 ns of hold, and leaks on the
@@ -182,13 +181,13 @@ row tid_error holds the function row's 3.5 mV at typ and ss_hot.
 5.3 Device voltages
 -------------------
 
-The stress probe (make stress, benches/stress.sp with the probe written by
-tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the fastest
-edges, driven by the sequencer through phasegen, with the input at full scale, both inputs at
-vss, both at vdda, and split to the two rails. It judges every sg13_hv device's gate against its
-channel (the larger of |vgs| and |vgd|) and its drain against its source, held to vdda (3.6 V).
-The probe names every device terminal, so it runs on schematics. The table below gives the worst
-device of each leaf.
+The stress probe (make stress on the design of commit 22c6dec, benches/stress.sp with the probe
+written by tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the
+fastest edges, driven by the sequencer through phasegen, with the input at full scale, both
+inputs at vss, both at vdda, and split to the two rails. It judges every sg13_hv device's gate
+against its channel (the larger of |vgs| and |vgd|) and its drain against its source, held to
+vdda (3.6 V). The probe names every device terminal, so it runs on schematics. The table below
+gives the worst device of each leaf.
 
 ==========  ==================  ==================  ==================================================
 leaf        gate to channel     drain to source     cause where over vdda
@@ -214,12 +213,21 @@ Every leaf over vdda stands in signoff/pending.
 ----------
 
 The table below gives phasegen's timing into 0.5 pF loads at every corner (phasegen bench,
-final CI run, schematic). The early edge is p1eb rising through 0.7 V, where the top-plate PMOS
-opens, since its source and n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the
-corners. The gaps are taken between half-supply crossings of p1, po and p2 and the early edge,
-and gap_2o_reset is the gap from p2 to po where a test-mode reset begins in hold.
+`signoff sim` at each corner at commit 22c6dec, schematic; CI runs no bench without a row). The
+early edge is p1eb rising through 0.7 V, where the top-plate PMOS opens, since its source and
+n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the corners. The gaps are taken
+between half-supply crossings of p1, po and p2 and the early edge, and gap_2o_reset is the gap
+from p2 to po where a test-mode reset begins in hold.
 
-@@PHASES@@
+=======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
+corner   lead_p1e (ns)  gap_12 (ns)  gap_o2 (ns)  gap_21 (ns)  gap_2o (ns)  gap_2e (ns)  gap_2o_reset (ns)  edge_max (ns)
+=======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
+typ      3.55           2.47         2.46         2.99         2.90         2.84         2.82               0.82
+ss_cold  3.27           2.49         2.48         2.98         2.88         2.77         2.82               0.99
+ss_hot   5.52           3.80         3.79         4.65         4.50         4.38         4.38               1.29
+ff_cold  2.47           1.72         1.72         2.07         2.01         1.99         1.95               0.60
+ff_hot   4.19           2.69         2.68         3.30         3.21         3.18         3.08               0.83
+=======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
 
 The gaps are set by a slow inverter pair in each of the latch's two feedbacks. A MOS delay
 spreads about 2.5 times from ff_cold to ss_hot, so the gaps miss the block's 2 to 4 ns target
@@ -230,18 +238,19 @@ failures, phase gaps).
 5.5 Reset from the railed state
 -------------------------------
 
-make reset-rail runs the tan d bench at ss_cold on a copy of the tree with about 1 mV of offset
-planted in the hold amplifier (one folding sink 1 % narrow), every output forced to 2.87 V at
-the start and a 20 us reset, beside the unpatched tree (schematic). At the end of the reset the
-outputs sit at 1.19989 V and 1.19998 V and cmc at its refresh level of 0.888 V, and the fitted
-tan d is 1.2312 % against 1.2313 % unpatched. Before po, with both loops open through the reset,
-the same offset and a 20 us reset left the outputs at 2.869 V and 2.873 V (design review, W1).
+make reset-rail (at commit 22c6dec) runs the tan d bench at ss_cold on a copy of the tree with
+about 1 mV of offset planted in the hold amplifier (one folding sink 1 % narrow), every output
+forced to 2.87 V at the start and a 20 us reset, beside the unpatched tree (schematic). At the
+end of the reset the outputs sit at 1.19989 V and 1.19998 V and cmc at its refresh level of
+0.888 V, and the fitted tan d is 1.2312 % against 1.2313 % unpatched. Before po, with both loops
+open through the reset, the same offset and a 20 us reset left the outputs at 2.869 V and 2.873
+V (design review, W1).
 
 5.6 Plots
 ---------
 
 The plot below shows the held differential output after a full-scale rising step at ss_cold,
-the corner where the settle row is worst (@@SETTLE_SSC@@), as its deviation from the value at
+the corner where the settle row is worst (161.5 uV), as its deviation from the value at
 500 ns with the 0.8 mV band from 400 ns (make plots, five leaves extracted). The tail after
 120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its
 switch.
@@ -249,8 +258,13 @@ switch.
 .. image:: settling.png
    :alt: held output deviation after a full-scale step, ss_cold
 
-The plot below shows the spectrum of the 64 coherent held samples at ff_hot (@@SFDR_FFH@@, make
-plots, five leaves extracted). The figures are taken at reltol 1e-4, which CI keeps because
+The plot below shows the spectrum of the 64 coherent held samples at ff_hot (71.51 dB, make
+plots, five leaves extracted). Both hot corners give about 71 dB, with the aliased third
+harmonic (bin 29) as the worst spur, against 107 dB at typ and the cold corners. At 125 C the
+drain junctions of the PMOS that follow the outputs (the output reset and the CMFB sense
+refresh, n-wells on vcm) leak when full scale forward-biases them by up to 0.45 V. The row
+holds, and the item stands in signoff/pending (design review, D5). The figures are taken at
+reltol 1e-4, which CI keeps because
 reltol 1e-5 doubles the CPU time. At reltol 1e-4 a held value can move by about 90 uV, which puts
 a numerical floor near 77 dB under the figure (an earlier schematic design gave 77.4 dB in one
 mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB over the same five samples at reltol 1e-5).
@@ -263,14 +277,14 @@ mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB over the same five samples a
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the
 specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives skewed
-against the transistors), on the schematic, by make crossings at commit @@COMMIT@@.
+against the transistors), on the schematic, by make crossings on the design of commit 22c6dec.
 doc/corners.rst lists the figures. Every figure meets its limit, target or window there, and
 phasegen's gaps lie between 2.12 and 3.93 ns.
 
 5.8 CI time
 -----------
 
-The CI run of section 5.1 took @@CI_WALL@@ of wall time and @@CI_CPU@@ of user CPU on 8 cores,
+The CI run of section 5.1 took 50 min 1 s of wall time and 22635 s of user CPU on 8 cores,
 against the ceiling of 60 minutes. Its longest bench is sfdr, about 1320 s of CPU for one run
 with the five leaves extracted (typ, timed beside its five mismatch samples before the three new
 layout keys went in), against 791 s with the core alone extracted.
@@ -287,19 +301,21 @@ switch on is held at its operating point by the same bench-only DC paths as the 
 the figure is the differential voltage across the SAR's 2 pF capacitors, the charge that the
 SAR keeps (kT/(beta C) and the amplifier). On outp - outn itself the few tens of fF of wiring
 see the switches' noise unfiltered, and the integral does not settle as the band widens. The
-total is the root sum of squares. Flicker noise below 1 kHz adds about 15 uV in quadrature by
-an extrapolation of the density at 1 kHz, which was not simulated.
+total is the root sum of squares.
 
 The table below gives the estimate at every corner (noise bench, the CI run of section 5.1, five
-leaves extracted). The project row noise_estimate
-holds the total to the budget's target of 200 uV rms, against 508 uV rms of 10-bit quantisation
-noise over 1.8 Vpp.
+leaves extracted). The project row noise_estimate holds the total to the budget's target of
+200 uV rms, against 508 uV rms of 10-bit quantisation noise over 1.8 Vpp.
 
-@@NOISE@@
-
-The largest contributors at typ are the 200 Ohm sources and the top-plate switches in track,
-and the amplifier's input pair and folding devices in hold. No device gave a negative or
-undefined density, and the rppd resistors of the bias make their thermal and flicker noise.
+=======  ==============  =============  ==============
+corner   track (uV rms)  hold (uV rms)  total (uV rms)
+=======  ==============  =============  ==============
+typ      88.8            90.5           126.8
+ss_cold  74.8            75.8           106.5
+ss_hot   97.8            99.2           139.3
+ff_cold  82.1            84.2           117.6
+ff_hot   107.4           110.2          153.9
+=======  ==============  =============  ==============
 
 7 Test mode and the tan d fit
 =============================
@@ -352,21 +368,29 @@ operating point with rst asserted, which is the relaxed state that the product's
 and runs a sequencer build with a 4-cycle reset, so that a run costs the hold and not 500 us.
 
 The table below gives one measurement at typ, +0.9 V differential, TS 100 ns and TH 51.2 us, in
-both views (make testmode, then make testmode VIEW=transistors, at commit @@COMMIT@@).
+both views (make testmode, then make testmode VIEW=transistors, at commit 22c6dec).
 
-@@TESTMODE@@
+===========  ========  ========  ==========  ==========
+view         ts        th        held        held error
+===========  ========  ========  ==========  ==========
+model        100.0 ns  51.20 us  0.895665 V  -4335.0 uV
+transistors  103.3 ns  51.20 us  0.895665 V  -4335.0 uV
+===========  ========  ========  ==========  ==========
 
-The transistors' track is @@TRACK_EXTRA@@ longer than the code's, because the phase generator's p1 falls
+The transistors' track is 3.3 ns longer than the code's, because the phase generator's p1 falls
 after the sequencer's edge. The read is at the end of the hold (20 ns before p2 falls on the
 transistors).
 
-make tandelta at typ (commit @@COMMIT@@) fits the model's 56 readings (ts 1, 2, 5 and 10
-cycles, th 8 to 512 cycles, +-0.9 V) to @@TANDELTA@@. Five branches one a decade approximate
+make tandelta at typ (commit 22c6dec) fits the model's 56 readings (ts 1, 2, 5 and 10
+cycles, th 8 to 512 cycles, +-0.9 V) to tan d = 1.163e-3, -3.09 % against the bench value of 1.2e-3, with an intercept of
+-345 uV. The same grid with the model's static error and droop set to 0, which leaves the five
+branches alone, fits to the same tan d, so the whole departure from the law is the branches'
+own. Five branches one a decade approximate
 the ln law only, and the departure depends on the grid. The plot below (make plots,
 tools/plots.tcl) shows the exact five-branch law, with the charge shared between Cs and the
 branches, over ten ts and seven th: the fit gives @@TANDFIT@@. On the tan d bench's own reads
 (ts 100 ns, th 0.8, 3.2 and 12.8 us) the branches and the law agree to about 0.1 %, and the
-transistors' fit is within @@TAND_WORST@@ at every corner (section 5.1).
+transistors' fit is within 0.944 % at every corner (section 5.1).
 
 .. image:: tand_fit.png
    :alt: tan d fit on the five-branch law over the tester grid
@@ -378,13 +402,13 @@ model/th_model.sv is a timed real-number SystemVerilog model of th_analog, with 
 and the phases of rtl/sequencer.sv as its events. For each side it holds the voltage vc across
 the sampling capacitance Cs and the voltages v of five series R-C branches beside it (each
 1.76e-3 of the unit capacitance, tau 10 ns to 100 us). Between events every branch is advanced
-exactly, v += (vc - v)(1 - exp(-dt/tau)). In reset both plates sit on vcm (vc = 0), in track
-vc follows vin - vcm, and in hold each side's charge Cs vc + sum Ck v is conserved, so the
-charge that the branches take comes out of vc. The held output adds the amplifier's offset,
-gain error and droop, and settles to the held value by slewing and then one pole. The outputs
-sit on vcm outside hold, as po holds them in track and reset, and atp and atn follow them while tmx is asserted and keep the
-end of the hold on the tester's 10 pF. Icarus runs the whole tester grid, 56 measurements with
-the product's 500 us reset each, in about a quarter of a second.
+exactly, v += (vc - v)(1 - exp(-dt/tau)). In reset both plates sit on vcm (vc = 0), in track vc
+follows vin - vcm, and in hold each side's charge Cs vc + sum Ck v is conserved, so the charge
+that the branches take comes out of vc. The held output adds the amplifier's offset, gain error
+and droop, and settles to the held value by slewing and then one pole. The outputs sit on vcm
+outside hold, as po holds them in track and reset, and atp and atn follow them while tmx is
+asserted and keep the end of the hold on the tester's 10 pF. Icarus runs the whole tester grid,
+56 measurements with the product's 500 us reset each, in about a quarter of a second.
 
 The model bench (tools/model_check.tcl, a command bench of signoff/polder-hold.toml that lists
 every leaf) runs three sets of simulations at the corner. Block runs give the parameters:
@@ -403,14 +427,29 @@ function_typ.
 The table below gives the parameters and the figure at the three corners of the row model
 (model bench, the CI run of section 5.1, five leaves extracted).
 
-@@MODEL@@
+=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
+corner   Cs (fF)  branch (fF)  slew (V/us)  tau (ns)  offset (uV)  gain error (ppm)  droop (uV/us)  match_ratio
+=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
+typ      1003.4   1.758        4.44         30.4      -15.1        -146              0.025          0.098
+ss_cold  1102.2   1.932        3.38         33.3      -8.9         -142              0.062          0.082
+ff_cold  904.1    1.583        4.65         25.3      -23.1        -156              0.025          0.120
+=======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
 
 The six reads at typ are given below, transistors against model.
 
-@@READS@@
+======  =======  ==============  =========  =====
+level   th       transistors     model      ratio
+======  =======  ==============  =========  =====
++0.9 V  0.8 us   -1.6321 mV      -1.6446    0.077
++0.9 V  3.2 us   -2.5819 mV      -2.5639    0.070
++0.9 V  12.8 us  -3.4770 mV      -3.4533    0.068
+-0.9 V  0.8 us   +1.5988 mV      +1.6144    0.098
+-0.9 V  3.2 us   +2.5487 mV      +2.5339    0.058
+-0.9 V  12.8 us  +3.4440 mV      +3.4237    0.059
+======  =======  ==============  =========  =====
 
-@@READS_NOTE@@ Settling is complete long before the first
-read at 0.8 us, so slew and tau do not enter the figure.
+The largest departure is the read at -0.9 V and 0.8 us (ratio 0.098). Settling is complete long
+before the first read at 0.8 us, so slew and tau do not enter the figure.
 
 9 Sequencer
 ===========
@@ -452,8 +491,8 @@ slew, cap, fanout     0         0
 ====================  ========  ========
 
 The routed sequencer has 0 routing markers, 0 antenna violations and 0 unrouted nets, 275 cells
-and 4596 um2 at 37 % utilisation. The flow took 83 s of wall time and 101 s of CPU on two
-threads. The slack figures use the platform's nominal RC. The planted fault
+and 4596 um2 at 37 % utilisation. In the CI run the flow took 191 s of wall time and 131 s of CPU
+on two threads, beside the other benches. The slack figures use the platform's nominal RC. The planted fault
 hold_count_short (the hold counter loaded one short) fails the row logic.
 
 10 Layout
@@ -473,10 +512,19 @@ KLayout) shows bootswitch, caparray, holdamp, cmfb and bias from left to right.
 .. image:: layout.png
    :alt: layout of the five drawn leaves
 
-The table below gives each leaf's size, its extracted devices (dummies included) and its wiring
-capacitance (the CI run of section 5.1).
+The table below gives each leaf's size, the schematic devices that LVS matches (layout dummies
+with every terminal on one net are dropped) and its wiring capacitance (the CI run of section
+5.1).
 
-@@LAYOUT@@
+==========  =================  ==========  =======  ===================
+leaf        size               area        devices  wiring capacitance
+==========  =================  ==========  =======  ===================
+bootswitch  96.4 x 29.2 um     2815 um2    13       127 fF
+caparray    112.0 x 120.5 um   13496 um2   36       430 fF
+holdamp     103.0 x 132.0 um   13601 um2   27       865 fF
+cmfb        68.0 x 96.1 um     6536 um2    11       160 fF
+bias        142.1 x 68.0 um    9659 um2    9        413 fF
+==========  =================  ==========  =======  ===================
 
 Each leaf has the matching below.
 

@@ -189,3 +189,11 @@ come from the schematic at the typical corner unless a note says otherwise.
      - Every differential rail pair has rails on both sides, with the longer straps alternating
        between the sides from band to band (fold 104.51 and 104.47 fF), and cmfb's upper straps
        sit on the row centre (sensp 28.55 fF, sensn 28.57 fF).
+   * - Hot-corner distortion from the output-side PMOS
+     - Moving the output reset and the CMFB sense refresh to PMOS in n-wells on vcm took the TID
+       leak off the output, but their drain junctions forward-bias by up to 0.45 V at full
+       scale. At 125 C that leak cost sfdr 107 to 71 dB and function 1.11 to 1.89 mV (final CI
+       run). A 10u output reset gives 1.38 mV and a sense refresh with its n-well on vdda 1.25 mV,
+       against 1.60 mV as built (function bench, ss_hot, schematic).
+     - Not fixed yet; the rows hold and the item stands in signoff/pending.
+

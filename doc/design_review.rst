@@ -15,10 +15,10 @@ circuit, its benches and its waveforms were then read at the typical corner, whi
 and the layout step was read against the netlists and the kit's Magic generators before it was
 drawn, which gave V7 to V11. Once every row of the specification stood, the finished design was
 reviewed again with runs on copies of the project (W1 to W8), and the changed plan was read once
-more against the netlists (P1 to P4). Building the changes gave D1 to D4. Each finding is listed
+more against the netlists (P1 to P4). Building the changes gave D1 to D5. Each finding is listed
 with its failing case, severity, fix and the test or run that covers it.
 Figures in the failing cases of R1 to S3 are the reviewers' hand calculations, those of V1 to
-W8 and D1 to D4 come from the runs named there, and figures in the last column come from the
+W8 and D1 to D5 come from the runs named there, and figures in the last column come from the
 named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their
 layout and the other blocks as schematics, "five leaves extracted" one with bootswitch,
 caparray, holdamp, cmfb and bias extracted and phasegen and testmux as schematics. "The final
@@ -288,7 +288,7 @@ The table below lists every finding.
      - The top-plate and test-reset switches on the summing nodes are hv PMOS in an n-well on
        vcm, driven by p1eb and prstb. The tid bench puts the leak across every NMOS that is off
        in hold on the signal path (D2 moved the rest of them to PMOS).
-     - tid bench, project row tid_error at typ and ss_hot: @@TID_TYP@@ at typ and @@TID_SSH@@ at
+     - tid bench, project row tid_error at typ and ss_hot: 1.11 mV at typ and 1.88 mV at
        ss_hot (final CI run, five leaves extracted); the first cut with the leak across its NMOS
        off in hold, summing-node switches included, 24.07 mV at typ and 23.30 mV at ss_hot
        (46ae6fd, schematic)
@@ -324,7 +324,7 @@ The table below lists every finding.
      - serious
      - po is a phase of the non-overlap latch, (trk or rst) and not p2 in one gate followed by
        p1's NOR2 with the delayed p1e, and p2 waits on po.
-     - phasegen bench at every corner (final CI run): overlap 0, gap_2o_reset_ns @@GAP2O_RESET@@,
+     - phasegen bench at every corner (final CI run): overlap 0, gap_2o_reset_ns 1.95 to 4.38 ns,
        po_exit_min_v at vdda
    * - D1
      - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + |Vtp|
@@ -334,7 +334,7 @@ The table below lists every finding.
      - minor
      - The phasegen bench takes the early edge, and the gap to p2's fall, at p1eb = 0.7 V, the
        highest vcm - |Vtp| of the corners.
-     - phasegen bench, lead_p1e_ns @@LEAD@@ (final CI run)
+     - phasegen bench, lead_p1e_ns 2.47 to 5.52 ns (final CI run)
    * - D2
      - With the summing nodes on PMOS, the tid bench still gave 5.01 mV at typ and 5.49 mV at
        ss_hot. The leaks across the bottom-plate reset, the output reset and the CMFB sense
@@ -345,8 +345,8 @@ The table below lists every finding.
        the bottom-plate reset in an n-well on vdda (prstb), since the bottom plates reach vdda
        with an overrange input.
      - tid bench: 1.15 mV at typ and 1.60 mV at ss_hot (schematic, with the rppd delays of the
-       third phase-gap attempt), equal to the function bench; final CI run @@TID_TYP@@ and
-       @@TID_SSH@@
+       third phase-gap attempt), equal to the function bench; final CI run 1.11 mV and
+       1.88 mV
    * - D3
      - With only PMOS on the summing nodes nothing clamps them below vss: with both inputs at
        vdda they sit near vcm - 2.4 V in hold, and the off PMOS there see 5.24 V gate to drain.
@@ -361,4 +361,17 @@ The table below lists every finding.
        PMOS pair at vdda, and every bench that instantiates phasegen starts its stack nodes with
        a nodeset (design failures).
      - every whole-circuit and hold bench at every corner in the final CI run, and make stress
+   * - D5
+     - The final CI run gave sfdr 71.3 dB at ss_hot and 71.5 dB at ff_hot (aliased third
+       harmonic), against 106.9 to 107.0 dB at the cold corners and typ, and function 1.89 mV
+       hot against 1.11 mV. The PMOS that follow the outputs in hold (the output reset and the
+       CMFB sense refresh, n-wells on vcm) forward-bias their drain junction by up to 0.45 V at
+       full scale, which leaks exponentially in the signal at 125 C. On the function bench at
+       ss_hot (schematic): 1.60 mV as built, 1.38 mV with the output reset at 10u instead of
+       60u, 1.25 mV with the sense refresh's n-well on vdda.
+     - medium
+     - Open. The rows hold (sfdr at least 64 dB, function 3.5 mV), but the switch budget of
+       -78 dBc is missed at the hot corners. A smaller output reset and a sense refresh in an
+       n-well on vdda, checked for refresh speed at ss_cold, are the next attempt.
+     - sfdr and function rows in the final CI run; signoff/pending row hot-junction-distortion
 

@@ -31,10 +31,43 @@ from their extracted layout.
 The table below gives each row of the specification and of the project at the typical corner
 and at its worst corner, with every drawn leaf extracted (capacitance only) and phasegen and
 testmux as schematics. All figures come from `bash .ci/run` in a fresh clone of commit
-@@COMMIT@@, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
+22c6dec, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
 every row at every corner.
 
-@@TABLE@@
+| row | limit | typ | worst | where |
+|---|---|---|---|---|
+| function_typ | <= 3.5 mV | 1.11 | 1.11 | typ |
+| function | <= 3.5 mV | 1.11 | 1.89 | ss_hot |
+| settle | <= 0.8 mV | 0.161 | 0.162 | ss_cold |
+| sfdr | >= 64 dB | 107.0 | 71.26 | ss_hot |
+| sfdr_mismatch | >= 64 dB | 106.9 | 106.9 | typ sample 2 |
+| sfdr_typ (stretch) | >= 70 dB | 107.0 | 107.0 | typ |
+| droop | <= 0.5 mV | - | 0.0042 | ff_hot sample 1 |
+| tand | <= 20 % | 0.743 | 0.944 | ss_cold |
+| tand_hot (stretch) | <= 20 % | - | 0.52 | ff_hot |
+| pm_diff | >= 55 deg | 82.22 | 81.50 | ff_cold cload=2p |
+| pm_cm | >= 55 deg | 85.71 | 85.49 | ss_cold cload=2p |
+| startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
+| power | <= 2.5 mW | 0.754 | 0.754 | typ |
+| model | <= 1.0 | 0.0978 | 0.12 | ff_cold |
+| logic | <= 0 | 0 | 0 | typ |
+| flow_slack_slow | >= 0 ns | 0.391 | 0.391 | typ |
+| flow_slack_fast | >= 0 ns | 0.132 | 0.132 | typ |
+| flow_violations | <= 0 | 0 | 0 | typ |
+| sar_capture | <= 3.5 mV | 1.01 | 1.58 | ff_hot |
+| reset_exit | <= 330 mV | 4.04 | 5.31 | ff_hot |
+| overrange_recovery | <= 3.5 mV | 1.67 | 2.47 | ff_hot |
+| tid_error | <= 3.5 mV | 1.11 | 1.88 | ss_hot |
+| noise_estimate | <= 200 uV | 126.8 | 153.9 | ff_hot |
+| bootswitch: hold_error | <= 3.5 mV | 0.873 | 1.36 | ff_hot |
+| caparray: hold_error | <= 3.5 mV | 0.882 | 1.70 | ff_hot |
+| holdamp: pm_diff | >= 55 deg | 81.39 | 80.54 | ff_cold cload=2p |
+| cmfb: pm_cm | >= 55 deg | 85.88 | 85.65 | ss_cold cload=2p |
+| bias: startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
+
+Every row holds its limit. sfdr is about 71 dB at the two hot corners against 107 dB elsewhere,
+from junction leakage of the PMOS switches on the output side at 125 C, which signoff/pending
+lists with the other open design targets.
 
 ## 3 Set-up and test
 
