@@ -251,7 +251,7 @@ V (design review, W1).
 
 The plot below shows the held differential output after a full-scale rising step at ss_cold,
 the corner where the settle row is worst (161.5 uV), as its deviation from the value at
-500 ns with the 0.8 mV band from 400 ns (make plots, five leaves extracted). The tail after
+500 ns with the 0.8 mV band from 400 ns (make plots at commit 22c6dec, five leaves extracted). The tail after
 120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its
 switch.
 
@@ -259,8 +259,8 @@ switch.
    :alt: held output deviation after a full-scale step, ss_cold
 
 The plot below shows the spectrum of the 64 coherent held samples at ff_hot (71.51 dB, make
-plots, five leaves extracted). Both hot corners give about 71 dB, with the aliased third
-harmonic (bin 29) as the worst spur, against 107 dB at typ and the cold corners. At 125 C the
+plots at commit 22c6dec, five leaves extracted). Both hot corners give about 71 dB, with the
+aliased odd harmonics (bins 29, 27, 25) as the worst spurs, against 107 dB at typ and the cold corners. At 125 C the
 drain junctions of the PMOS that follow the outputs (the output reset and the CMFB sense
 refresh, n-wells on vcm) leak when full scale forward-biases them by up to 0.45 V. The row
 holds, and the item stands in signoff/pending (design review, D5). The figures are taken at
@@ -381,16 +381,16 @@ The transistors' track is 3.3 ns longer than the code's, because the phase gener
 after the sequencer's edge. The read is at the end of the hold (20 ns before p2 falls on the
 transistors).
 
-make tandelta at typ (commit 22c6dec) fits the model's 56 readings (ts 1, 2, 5 and 10
-cycles, th 8 to 512 cycles, +-0.9 V) to tan d = 1.163e-3, -3.09 % against the bench value of 1.2e-3, with an intercept of
--345 uV. The same grid with the model's static error and droop set to 0, which leaves the five
-branches alone, fits to the same tan d, so the whole departure from the law is the branches'
-own. Five branches one a decade approximate
-the ln law only, and the departure depends on the grid. The plot below (make plots,
-tools/plots.tcl) shows the exact five-branch law, with the charge shared between Cs and the
-branches, over ten ts and seven th: the fit gives @@TANDFIT@@. On the tan d bench's own reads
-(ts 100 ns, th 0.8, 3.2 and 12.8 us) the branches and the law agree to about 0.1 %, and the
-transistors' fit is within 0.944 % at every corner (section 5.1).
+make tandelta at typ (commit 22c6dec) fits the model's 56 readings (ts 1, 2, 5 and 10 cycles, th
+8 to 512 cycles, +-0.9 V) to tan d = 1.163e-3, -3.09 % against the bench value of 1.2e-3, with
+an intercept of -345 uV. The same grid with the model's static error and droop set to 0, which
+leaves the five branches alone, fits to the same tan d, so the whole departure from the law is
+the branches' own. Five branches one a decade approximate the ln law only, and the departure
+depends on the grid. The plot below (make plots, tools/plots.tcl) shows the exact five-branch
+law, with the charge shared between Cs and the branches, over ten ts and seven th: the fit gives
+1.151e-3, -4.05 %. On the tan d bench's own reads (ts 100 ns, th 0.8, 3.2 and 12.8 us) the
+branches and the law agree to about 0.1 %, and the transistors' fit is within 0.944 % at every
+corner (section 5.1).
 
 .. image:: tand_fit.png
    :alt: tan d fit on the five-branch law over the tester grid

@@ -324,8 +324,8 @@ The table below lists every finding.
      - serious
      - po is a phase of the non-overlap latch, (trk or rst) and not p2 in one gate followed by
        p1's NOR2 with the delayed p1e, and p2 waits on po.
-     - phasegen bench at every corner (final CI run): overlap 0, gap_2o_reset_ns 1.95 to 4.38 ns,
-       po_exit_min_v at vdda
+     - phasegen bench at every corner (signoff sim at commit 22c6dec): overlap 0,
+       gap_2o_reset_ns 1.95 to 4.38 ns, po_exit_min_v at vdda
    * - D1
      - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + |Vtp|
        (1.9 V). A PMOS whose source and n-well sit on vcm conducts only while its gate is below
@@ -334,7 +334,8 @@ The table below lists every finding.
      - minor
      - The phasegen bench takes the early edge, and the gap to p2's fall, at p1eb = 0.7 V, the
        highest vcm - |Vtp| of the corners.
-     - phasegen bench, lead_p1e_ns 2.47 to 5.52 ns (final CI run)
+     - phasegen bench at every corner (signoff sim at commit 22c6dec): lead_p1e_ns 2.47 to
+       5.52 ns
    * - D2
      - With the summing nodes on PMOS, the tid bench still gave 5.01 mV at typ and 5.49 mV at
        ss_hot. The leaks across the bottom-plate reset, the output reset and the CMFB sense
