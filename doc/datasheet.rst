@@ -249,11 +249,11 @@ V (design review, W1).
 5.6 Plots
 ---------
 
-The plot below shows the held differential output after a full-scale rising step at ss_cold,
-the corner where the settle row is worst (161.5 uV), as its deviation from the value at
-500 ns with the 0.8 mV band from 400 ns (make plots at commit 22c6dec, five leaves extracted). The tail after
-120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its
-switch.
+The plot below shows the held differential output after a full-scale rising step at ss_cold, the
+corner where the settle row is worst (161.5 uV), as its deviation from the value at 500 ns with
+the 0.8 mV band from 400 ns (make plots at commit 22c6dec, five leaves extracted). The tail
+after 120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening
+its switch.
 
 .. image:: settling.png
    :alt: held output deviation after a full-scale step, ss_cold
