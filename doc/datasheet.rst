@@ -260,14 +260,14 @@ its switch.
 
 The plot below shows the spectrum of the 64 coherent held samples at ff_hot (71.51 dB, make
 plots at commit 22c6dec, five leaves extracted). Both hot corners give about 71 dB, with the
-aliased odd harmonics (bins 29, 27, 25) as the worst spurs, against 107 dB at typ and the cold corners. At 125 C the
-drain junctions of the PMOS that follow the outputs (the output reset and the CMFB sense
-refresh, n-wells on vcm) leak when full scale forward-biases them by up to 0.45 V. The row
-holds, and the item stands in signoff/pending (design review, D5). The figures are taken at
-reltol 1e-4, which CI keeps because
-reltol 1e-5 doubles the CPU time. At reltol 1e-4 a held value can move by about 90 uV, which puts
-a numerical floor near 77 dB under the figure (an earlier schematic design gave 77.4 dB in one
-mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB over the same five samples at reltol 1e-5).
+aliased odd harmonics (bins 29, 27, 25) as the worst spurs, against 107 dB at typ and the cold
+corners. At 125 C the drain junctions of the PMOS that follow the outputs (the output reset and
+the CMFB sense refresh, n-wells on vcm) leak when full scale forward-biases them by up to 0.45
+V. The row holds, and the item stands in signoff/pending (design review, D5). The figures are
+taken at reltol 1e-4, which CI keeps because reltol 1e-5 doubles the CPU time. At reltol 1e-4 a
+held value can move by about 90 uV, which puts a numerical floor near 77 dB under the figure (an
+earlier schematic design gave 77.4 dB in one mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB
+over the same five samples at reltol 1e-5).
 
 .. image:: spectrum.png
    :alt: spectrum of 64 held samples at ff_hot
@@ -491,9 +491,9 @@ slew, cap, fanout     0         0
 ====================  ========  ========
 
 The routed sequencer has 0 routing markers, 0 antenna violations and 0 unrouted nets, 275 cells
-and 4596 um2 at 37 % utilisation. In the CI run the flow took 191 s of wall time and 131 s of CPU
-on two threads, beside the other benches. The slack figures use the platform's nominal RC. The planted fault
-hold_count_short (the hold counter loaded one short) fails the row logic.
+and 4596 um2 at 37 % utilisation. In the CI run the flow took 191 s of wall time and 131 s of
+CPU on two threads, beside the other benches. The slack figures use the platform's nominal RC.
+The planted fault hold_count_short (the hold counter loaded one short) fails the row logic.
 
 10 Layout
 =========
