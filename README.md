@@ -5,8 +5,8 @@ SAR ADC of an optical-transceiver chip, in IHP SG13G2. The analog part runs on s
 3.3 V (3.0 to 3.6 V, -40 to 125 C) with cap_cmim sampling capacitors and rppd resistors. The
 input is sampled on the bottom plates of 1 pF per side and held by a fully differential
 folded-cascode amplifier in flip-around, so the held output equals the sampled input with no
-capacitor ratio. Only PMOS touch the held charge and the output, so neither heat nor the
-radiation-induced leakage of NMOS switches drains it. A sequencer in SystemVerilog on
+capacitor ratio. Only PMOS switches touch the held charge and the output, so the
+radiation-induced leakage of NMOS switches does not drain it. A sequencer in SystemVerilog on
 sg13g2_stdcell at 1.2 V runs conversion mode and a production test mode, in which a tester
 measures the dielectric absorption of the sampling capacitors as a loss tangent.
 
