@@ -1,14 +1,16 @@
 # polder-hold
 
-polder-hold is a differential bootstrapped track-and-hold for the 10-bit, 1 MS/s housekeeping
-SAR ADC of an optical-transceiver chip, in IHP SG13G2. The analog part runs on sg13_hv MOS at
-3.3 V (3.0 to 3.6 V, -40 to 125 C) with cap_cmim sampling capacitors and rppd resistors. The
-input is sampled on the bottom plates of 1 pF per side and held by a fully differential
-folded-cascode amplifier in flip-around, so the held output equals the sampled input with no
-capacitor ratio. Only PMOS switches touch the held charge and the output, so the
-radiation-induced leakage of NMOS switches does not drain it. A sequencer in SystemVerilog on
-sg13g2_stdcell at 1.2 V runs conversion mode and a production test mode, in which a tester
-measures the dielectric absorption of the sampling capacitors as a loss tangent.
+polder-hold is a differential bootstrapped track-and-hold for the 10-bit, 1 MS/s housekeeping SAR
+ADC of an optical-transceiver chip, in IHP SG13G2. The analog part runs on sg13_hv MOS at 3.3 V
+(3.0 to 3.6 V, -40 to 125 C) with cap_cmim sampling capacitors and rppd resistors. The input is
+sampled on the bottom plates of 1 pF per side and held by a fully differential folded-cascode
+amplifier in flip-around, so the held output equals the sampled input with no capacitor ratio.
+Every switch on the amplifier's summing nodes, and every reset of the outputs and of the CMFB's
+sense plates, is a PMOS, so the radiation-induced leakage of NMOS switches does not drain the held
+charge there. Two NMOS stay beside the signal while off in hold, the bootstrapped input switches on
+the bottom plates and the test mux on the outputs. A sequencer in SystemVerilog on sg13g2_stdcell
+at 1.2 V runs conversion mode and a production test mode, in which a tester measures the dielectric
+absorption of the sampling capacitors as a loss tangent.
 
 ## 1 Block diagram
 
