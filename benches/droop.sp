@@ -48,7 +48,9 @@ vsarr  sarrst_src 0 pwl(0 {vdd} 0.999u {vdd} 1u 0)
 
 .control
 save v(outp) v(outn)
-tran 2n 2u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 2u 0 10n
+rusage all
 let vout = v(outp) - v(outn)
 
 meas tran early find vout at=1.3u

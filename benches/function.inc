@@ -47,7 +47,9 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn) v(xload.botp) v(xload.botn)
-tran 2n 8.6u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 8.6u 0 10n
+rusage all
 let vin = v(vsp) - v(vsn)
 let vout = v(outp) - v(outn)
 let vsar = v(xload.topp) - v(xload.botp) - v(xload.topn) + v(xload.botn)

@@ -50,7 +50,9 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn) v(vsp) v(vsn) v(xdut.xana.sump) v(xdut.xana.sumn)
-tran 2n 6.6u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 6.6u 0 10n
+rusage all
 let vin = v(vsp) - v(vsn)
 let vout = v(outp) - v(outn)
 

@@ -46,7 +46,9 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save i(vdda) v(vdda)
-tran 2n 12u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 12u 0 10n
+rusage all
 
 * Ten conversions after the first two; current is taken from the transient, since a failed
 * operating point turns into a transient one in silence.

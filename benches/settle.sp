@@ -46,7 +46,9 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn)
-tran 1n 3.6u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 1n 3.6u 0 10n
+rusage all
 let vout = v(outp) - v(outn)
 
 * -FS to +FS at hold 2, +FS to -FS at hold 3

@@ -46,7 +46,9 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn)
-tran 2n 68.6u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 68.6u 0 10n
+rusage all
 let vout = v(outp) - v(outn)
 
 * Held samples at 500 ns into holds 5 to 68, written for tools/sfdr.tcl

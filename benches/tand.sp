@@ -119,7 +119,9 @@ ctnneg atn_neg 0 10p
 .control
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)
 + v(xpos.xana.p1) v(xpos.xana.p1e) v(xpos.xana.p2) v(xneg.p1) v(xneg.p1e) v(xneg.p2)
-tran 2n 14.3u
+* Edges and breakpoints set the step; 10 ns bounds it between them
+tran 2n 14.3u 0 10n
+rusage all
 let p1_pos = v(xpos.xana.p1)
 let p1e_pos = v(xpos.xana.p1e)
 let p2_pos = v(xpos.xana.p2)
