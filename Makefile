@@ -99,9 +99,10 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := $(BUILD)/layout/bootswitch.gds $(BUILD)/layout/caparray.gds
 LAYOUT     := $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
+JOINED     := $(foreach cell,$(DRAWN),$(BUILD)/joined/$(cell).spice)
 
 .PHONY: layout layout-png
-layout: $(LAYOUT)
+layout: $(LAYOUT) $(JOINED)
 
 $(CORE) &: layout/core.tcl layout/draw.tcl
 	rm -f $(CORE)
@@ -112,6 +113,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@ || { echo "missing $@"; exit 1; }
+
+# The whole circuit simulates each drawn leaf with its parallel fingers joined into one device,
+# which halves the devices that a transistor row evaluates. The leaf's own configuration keeps
+# Magic's netlist as written.
+$(BUILD)/joined/%.spice: $(BUILD)/layout/%.gds spice/%.spice tools/fingers.tcl
+	mkdir -p $(dir $@)
+	signoff extract signoff/$*.toml $*
+	$(TCLSH) tools/fingers.tcl $(BUILD)/extracted/$*.spice $@
 
 layout-png: doc/layout.png
 
@@ -157,6 +166,39 @@ stress: all
 	signoff sim tools/stress.toml stress --corner $(STRESS_CORNER) --schematic --out $(BUILD)/stress
 
 # -----------------------------------------------------------------------------
+# SFDR at reltol 1e-5, outside CI
+# -----------------------------------------------------------------------------
+# At CI's reltol 1e-4 a held value can move by about 90 uV, a floor near 77 dB under sfdr, so
+# the switches' -78 dBc budget is read here at a tenth of it: both hot corners and mismatch at
+# typical, each in its own folder and side by side. signoff draws two samples at the least, and
+# they bring their corner's nominal run along, so the typical folder holds all three.
+PRECISE_OUT     ?= $(BUILD)/sfdr-precise
+PRECISE_RELTOL  ?= 1e-5
+PRECISE_CORNERS ?= ss_hot ff_hot typ
+PRECISE_SAMPLES ?= 2
+
+.PHONY: sfdr-precise
+sfdr-precise: all
+	rm -rf $(PRECISE_OUT)
+	mkdir -p $(PRECISE_OUT)
+	pids=""; \
+	for corner in $(PRECISE_CORNERS); do \
+	  samples=0; [ $$corner = typ ] && samples=$(PRECISE_SAMPLES); \
+	  signoff sim $(CONFIG) sfdr --corner $$corner --samples $$samples -j $$((samples + 1)) \
+	    -D reltol=$(PRECISE_RELTOL) \
+	    --out $(PRECISE_OUT)/$$corner > $(PRECISE_OUT)/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "sfdr at reltol $(PRECISE_RELTOL), against the switches' budget of -78 dBc:"; \
+	for corner in $(PRECISE_CORNERS); do \
+	  awk -F, '$$1 ~ /^sfdr/ && !seen[$$2]++ { printf "  %-20s %s dB\n", $$2, $$3 }' \
+	    $(PRECISE_OUT)/$$corner/spec/values.csv || status=1; \
+	done; \
+	exit $$status
+
+# -----------------------------------------------------------------------------
 # Tester's commands
 # -----------------------------------------------------------------------------
 # The arguments are read before anything is built, so a bad TS or TH fails at once.
@@ -195,7 +237,7 @@ logic:
 # -----------------------------------------------------------------------------
 # Datasheet plots, outside CI
 # -----------------------------------------------------------------------------
-# One sfdr run at ff_hot (about 10 minutes of CPU) beside the settle sequence at every corner.
+# One sfdr run at ff_hot (about 6 minutes of CPU) beside the settle sequence at every corner.
 PLOTS_OUT ?= $(BUILD)/plots
 
 .PHONY: plots
