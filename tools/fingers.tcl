@@ -9,7 +9,8 @@
 # length, width and the pair of channel nets become one device with ng fingers, its junction
 # areas and perimeters summed onto the nets that they touch. The kit's sg13_hv model passes
 # ng to PSP as nf and takes the given areas as totals, so the joined device carries the same
-# charge and current, and a transistor row runs about half as many device evaluations. Every
+# current (within 1e-8 over a DC sweep of four fingers) and a transistor row runs about half as
+# many device evaluations. Its noise density differs by a few percent above 1 GHz only. Every
 # other line (the capacitances, the cap_cmim and rppd devices) is copied unchanged.
 #
 # Dummies with all four terminals on one net are joined like any other finger, not dropped.
