@@ -43,7 +43,7 @@ rtmx tmx 0 50
 xphase vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
 xswp   vdda 0 vinp bpp p1 p1b bootswitch
 xswn   vdda 0 vinn bpn p1 p1b bootswitch
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
 xamp   vdda 0 ibias sump sumn outp outn cmc ncmref holdamp
 xcmfb  vdda 0 vcm outp outn cmc po pob p2 p2b ncmref cmfb
 xbias  vdda 0 ibias bias
@@ -58,10 +58,16 @@ xwire_p1   p1    0 cparasitic c=40f
 xwire_p1b  p1b   0 cparasitic c=40f
 xwire_p1e  p1e   0 cparasitic c=20f
 xwire_p1eb p1eb  0 cparasitic c=20f
-xwire_po   po    0 cparasitic c=10f
+xwire_po   po    0 cparasitic c=30f
 xwire_pob  pob   0 cparasitic c=30f
 xwire_p2   p2    0 cparasitic c=30f
 xwire_p2b  p2b   0 cparasitic c=30f
+
+* Junctions of the switched wells, the estimates of th_analog
+xwell_arrp xarr.wellp  0 cparasitic c=45f
+xwell_arrn xarr.welln  0 cparasitic c=45f
+xwell_cmp  xcmfb.wellp 0 cparasitic c=30f
+xwell_cmn  xcmfb.welln 0 cparasitic c=30f
 
 * ----------------------------------------------------------------------------
 * Operating-point start

@@ -21,13 +21,13 @@ vbpp  bpp_p  0 dc 1.2 ac 1
 vbpn  bpn_p  0 1.2
 vsump sump_p 0 1.2
 vsumn sumn_p 0 1.2
-xarrp vdda 0 vcm bpp_p bpn_p sump_p sumn_p vcm vcm on on off on on caparray
+xarrp vdda 0 vcm bpp_p bpn_p sump_p sumn_p vcm vcm off on on off on on caparray
 
 vbpp2  bpp_n  0 1.2
 vbpn2  bpn_n  0 dc 1.2 ac 1
 vsump2 sump_n 0 1.2
 vsumn2 sumn_n 0 1.2
-xarrn vdda 0 vcm bpp_n bpn_n sump_n sumn_n vcm vcm on on off on on caparray
+xarrn vdda 0 vcm bpp_n bpn_n sump_n sumn_n vcm vcm off on on off on on caparray
 
 * ----------------------------------------------------------------------------
 * One unit of the array, as the kit models it

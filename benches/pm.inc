@@ -30,7 +30,7 @@ rprstb prstb  phi    50
 * Hold loop with its probes
 * -----------------------------------------------------------------------------
 
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
 xamp   vdda 0 ibias ginp ginn outp outn gcmc ncmref holdamp
 xcmfb  vdda 0 vcm outp outn fbcmc po pob p2 p2b ncmref cmfb
 cloadp outp   0      {cload}

@@ -67,7 +67,7 @@ stack 0 $ysense
 # Rails
 # -----------------------------------------------------------------------------
 
-set xedge 34.0
+set xedge 36.0
 rail sensp $ysense -$xedge -3.0 3.0
 rail cmc   $ysense -2.0 2.0 3.0
 rail sensn $ysense 3.0 $xedge 3.0
@@ -75,6 +75,7 @@ rail sensn $ysense 3.0 $xedge 3.0
 set yout -16.0
 rail outp $yout -$xedge -1.0
 rail outn $yout 1.0 $xedge
+set ywell -14.6
 
 set rails [dict create \
     vcm   -17.6   ncmref -19.2   po   -20.8   pob  -22.4 \
@@ -88,7 +89,9 @@ set yvss [dict get $rails vss]
 # Switches in one row, mirrored about the axis
 # -----------------------------------------------------------------------------
 
-# NMOS on the axis inside one tie ring, PMOS outside it in wells of their own
+# NMOS on the axis inside one tie ring, PMOS outside it in wells of their own. The sense
+# refresh and its switch to vcm sit in wells of the switched net (wellp, welln), and the switch
+# to vdda beside the hold PMOS in wells on vdda, 2.6 um apart.
 set ydev -9.0
 mos cmfb xmrc sg13_hv_nmos 2 0.45 1 0.0 $ydev $ysense \
     [dict get $rails ncmref] [dict get $rails po] 1
@@ -98,9 +101,21 @@ foreach s {1 -1} {
     mos cmfb xmh${suffix}n sg13_hv_nmos 4 0.45 1 [expr {-$s * 4.5}] $ydev $ysense \
         $yout [dict get $rails p2] $s
     pmos cmfb xmrs$suffix 4 0.45 1 [expr {-$s * 10.7}] $ydev $ysense \
-        [dict get $rails vcm] [dict get $rails pob] [dict get $rails vcm] $s
-    pmos cmfb xmh${suffix}p 8 0.4 1 [expr {-$s * 18.0}] $ydev $ysense \
+        [dict get $rails vcm] [dict get $rails pob] $ywell $s
+    pmos cmfb xmwc$suffix 2 0.45 1 [expr {-$s * 16.57}] $ydev $ywell \
+        [dict get $rails vcm] [dict get $rails pob] $ywell $s
+    pmos cmfb xmws$suffix 2 0.4 1 [expr {-$s * 24.24}] $ydev $ywell \
+        [dict get $rails vdda] [dict get $rails po] [dict get $rails vdda] $s
+    pmos cmfb xmh${suffix}p 8 0.4 1 [expr {-$s * 30.1}] $ydev $ysense \
         $yout [dict get $rails p2b] [dict get $rails vdda] $s
+
+    # Well rail, labelled at its outer end
+    set well [expr {$s > 0 ? "wellp" : "welln"}]
+    set xa [expr {-$s * 12.0}]
+    set xb [expr {-$s * 25.0}]
+    rail $well $ywell [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
+    box values [expr {min($xb, $xb + $s)}]um [expr {$ywell - 0.4}]um [expr {max($xb, $xb + $s)}]um [expr {$ywell + 0.4}]um
+    label $well c m3
 }
 
 # Tie ring around the NMOS, tied to vss at both lower corners

@@ -97,13 +97,17 @@ set yvcm_s   [rail vcm  -21.1 -$xedge $xedge]
 set yp2      [rail p2   -22.7 -$xedge $xedge]
 set yp2b     [rail p2b  -24.3 -$xedge $xedge]
 set ypob     [rail pob   -25.9 -$xedge $xedge]
-set yprstb_s [rail prstb -27.5 -$xedge $xedge]
-set yvdda    [rail vdda  -29.1 -$xedge $xedge]
-set yvss_s   [rail vss   -30.7 -$xedge $xedge]
+set ypo      [rail po    -27.5 -$xedge $xedge]
+set yprstb_s [rail prstb -29.1 -$xedge $xedge]
+set yvdda    [rail vdda  -30.7 -$xedge $xedge]
+set yvss_s   [rail vss   -32.3 -$xedge $xedge]
+set ywell    -17.9
 set ys -11.5
 
-# The output reset has its n-well on vcm, the bottom-plate reset on vdda, since the bottom
-# plates reach vdda with an overrange input. Only the NMOS flip switch needs substrate ties.
+# The bottom-plate reset has its n-well on vdda, since the bottom plates reach vdda with an
+# overrange input. The output reset's n-well (wellp, welln) is switched between vcm and vdda by
+# two small PMOS beside the axis, the one to vcm in a well of that net and the one to vdda in a
+# well of its own, 2.6 um apart. Only the NMOS flip switch needs substrate ties.
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
     set out [expr {$s > 0 ? "outp" : "outn"}]
@@ -115,7 +119,7 @@ foreach s {1 -1} {
     pmos caparray $flipp 10 0.4 4 [expr {-$s * 48.5}] $ys $ybp $yout_lo $yp2b $yvdda $s
     pmos caparray xmzb$suffix 5 0.45 2 [expr {-$s * 41.0}] $ys $ybp $yvcm_s $yprstb_s $yvdda $s
     mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 34.0}] $ys $ybp $yout_lo $yp2 $s
-    pmos caparray xmr$suffix 5 0.45 12 [expr {-$s * 20.0}] $ys $yout_hi $yvcm_s $ypob $yvcm_s $s
+    pmos caparray xmr$suffix 5 0.45 12 [expr {-$s * 21.5}] $ys $yout_hi $yvcm_s $ypob $ywell $s
 
     # Tie ring around the NMOS
     set xo [expr {-$s * 37.0}]
@@ -125,8 +129,14 @@ foreach s {1 -1} {
     rect m2 [expr {$xo + $s * 0.3 - 0.15}] [expr {$yvss_s - 0.2}] [expr {$xo + $s * 0.3 + 0.15}] -17.95
     pad via2 [expr {$xo + $s * 0.3}] $yvss_s 0.3 0.4
 
-    # Both output rails joined beside the output reset
-    set xj [expr {-$s * 11.0}]
+    # Well switches and the well's own rail
+    set well [expr {$s > 0 ? "wellp" : "welln"}]
+    pmos caparray xmwc$suffix 2 0.45 1 [expr {-$s * 11.07}] $ys $ywell $yvcm_s $ypob $ywell $s
+    pmos caparray xmws$suffix 2 0.4 1 [expr {-$s * 3.4}] $ys $ywell $yvdda $ypo $yvdda $s
+    rail $well $ywell [expr {min(-$s * 28.2, -$s * 3.0)}] [expr {max(-$s * 28.2, -$s * 3.0)}]
+
+    # Both output rails joined between the well switches
+    set xj [expr {-$s * 7.2}]
     rect m2 [expr {$xj - 0.2}] [expr {$yout_lo - 0.2}] [expr {$xj + 0.2}] [expr {$yout_hi + 0.2}]
     pad via2 $xj $yout_hi 0.4 0.4
     pad via2 $xj $yout_lo 0.4 0.4
@@ -162,7 +172,7 @@ foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss
 # -----------------------------------------------------------------------------
 
 foreach {name y} [list vss $yvss_n prstb $yprstb p1eb $yp1eb vcm $yvcm_n \
-                      vcm $yvcm_s p2 $yp2 p2b $yp2b pob $ypob vdda $yvdda] {
+                      vcm $yvcm_s p2 $yp2 p2b $yp2b pob $ypob po $ypo vdda $yvdda] {
     pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
 }
 pin sump m3 -$xedge [expr {$ysum - 1.5}] [expr {-$xedge + 1.0}] [expr {$ysum + 1.5}]
@@ -171,6 +181,10 @@ pin bpp m3 -$xedge [expr {$ybp - 1.5}] [expr {-$xedge + 1.0}] [expr {$ybp + 1.5}
 pin bpn m3 [expr {$xedge - 1.0}] [expr {$ybp - 1.5}] $xedge [expr {$ybp + 1.5}]
 pin outp m3 -$xedge [expr {$yout_lo - 0.4}] [expr {-$xedge + 1.0}] [expr {$yout_lo + 0.4}]
 pin outn m3 [expr {$xedge - 1.0}] [expr {$yout_lo - 0.4}] $xedge [expr {$yout_lo + 0.4}]
+foreach {name x1 x2} {wellp -28.2 -27.2 welln 27.2 28.2} {
+    box values ${x1}um [expr {$ywell - 0.4}]um ${x2}um [expr {$ywell + 0.4}]um
+    label $name c m3
+}
 
 gds write build/layout/caparray.gds
 

@@ -2,7 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -63,12 +63,25 @@ xmfnp  bpn    p2b    outn   vdda   sg13_hv_pmos w=40u  l=0.4u  ng=4
 * Output reset to vcm
 * -----------------------------------------------------------------------------
 
-* po is p1 or prst, so the outputs also rest on vcm through the test-mode reset. A PMOS in an
-* n-well on vcm, since an off NMOS here loads the held output with its radiation-induced leak.
-* Its drain only conducts to the well beyond vcm + 0.6 V, in overrange.
+* po is p1 or prst, so the outputs also rest on vcm through the test-mode reset. A PMOS, since
+* an off NMOS here loads the held output with its radiation-induced leak. Its n-well (wellp,
+* welln) is switched: on vcm while po is high, so the switch has no body effect, and on vdda in
+* hold, so the drain junction stays reverse-biased while the output swings to vcm + 0.45 V.
 * 60u/0.45u ng=12: about 310 Ohm at ss_cold, presets 10 pF behind 1 kOhm
-xmrp   outp   pob    vcm    vcm    sg13_hv_pmos w=60u  l=0.45u ng=12
-xmrn   outn   pob    vcm    vcm    sg13_hv_pmos w=60u  l=0.45u ng=12
+xmrp   outp   pob    vcm    wellp  sg13_hv_pmos w=60u  l=0.45u ng=12
+xmrn   outn   pob    vcm    welln  sg13_hv_pmos w=60u  l=0.45u ng=12
+
+* Well switches
+* Neither the kit's MOS model nor Magic's extraction carries the n-well's junction to the
+* substrate, so th_analog places an estimate on each well net. The switch to vcm is a PMOS in
+* the well it switches, gated by pob, so no N+ sits beside the output and its gate sees only
+* vdda - vcm in hold.
+* 2u/0.45u: about 8.6 kOhm at ss_cold near vcm, well within 50 mV of vcm 3 ns after po rises
+xmwcp  wellp  pob    vcm    wellp  sg13_hv_pmos w=2u   l=0.45u ng=1
+xmwcn  welln  pob    vcm    welln  sg13_hv_pmos w=2u   l=0.45u ng=1
+* 2u/0.4u: about 2.8 kOhm at ss_cold, well on vdda within 1 ns of po falling
+xmwsp  wellp  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 
 * -----------------------------------------------------------------------------
 * Test-mode reset of both plates

@@ -24,11 +24,21 @@ xccn2  cmc    sensn  cap_cmim w=12.85u l=12.85u
 * test-mode reset.
 * 2u/0.45u: small charge on cmc, a 2 ns time constant is ample in track
 xmrc   cmc    po     ncmref vss    sg13_hv_nmos w=2u   l=0.45u ng=1
-* The sense plates follow the outputs in hold, so their refresh is a PMOS in an n-well on vcm,
-* as the output reset is.
-* 4u/0.45u: about 4.6 kOhm at ss_cold, 2.3 ns on 0.5 pF
-xmrsp  sensp  pob    vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-xmrsn  sensn  pob    vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+* The sense plates follow the outputs in hold, so their refresh is a PMOS whose n-well is
+* switched as the output reset's is: on vcm while po is high, on vdda in hold.
+* 4u/0.45u: about 4.4 kOhm at ss_cold with its well on vcm, 2.2 ns on 0.5 pF
+xmrsp  sensp  pob    vcm    wellp  sg13_hv_pmos w=4u   l=0.45u ng=1
+xmrsn  sensn  pob    vcm    welln  sg13_hv_pmos w=4u   l=0.45u ng=1
+
+* Well switches, as in caparray
+* Neither the kit's MOS model nor Magic's extraction carries the n-well's junction to the
+* substrate, so th_analog places an estimate on each well net.
+* 2u/0.45u: about 8.6 kOhm at ss_cold near vcm, well within 50 mV of vcm 1.2 ns after po rises
+xmwcp  wellp  pob    vcm    wellp  sg13_hv_pmos w=2u   l=0.45u ng=1
+xmwcn  welln  pob    vcm    welln  sg13_hv_pmos w=2u   l=0.45u ng=1
+* 2u/0.4u: about 2.8 kOhm at ss_cold, well on vdda within 1 ns of po falling
+xmwsp  wellp  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
+xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 
 * -----------------------------------------------------------------------------
 * Connection to the outputs in hold

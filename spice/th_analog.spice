@@ -22,7 +22,7 @@ xphase vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po p
 * ----------------------------------------------------------------------------
 xswp   vdda vss vinp bpp p1 p1b bootswitch
 xswn   vdda vss vinn bpn p1 p1b bootswitch
-xarr   vdda vss vcm bpp bpn sump sumn outp outn pob p1eb p2 p2b prstb caparray
+xarr   vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
 xamp   vdda vss ibias sump sumn outp outn cmc ncmref holdamp
 xcmfb  vdda vss vcm outp outn cmc po pob p2 p2b ncmref cmfb
 xbias  vdda vss ibias bias
@@ -41,9 +41,20 @@ xwire_p1   p1    vss cparasitic c=40f
 xwire_p1b  p1b   vss cparasitic c=40f
 xwire_p1e  p1e   vss cparasitic c=20f
 xwire_p1eb p1eb  vss cparasitic c=20f
-xwire_po   po    vss cparasitic c=10f
+xwire_po   po    vss cparasitic c=30f
 xwire_pob  pob   vss cparasitic c=30f
 xwire_p2   p2    vss cparasitic c=30f
 xwire_p2b  p2b   vss cparasitic c=30f
+
+* ----------------------------------------------------------------------------
+* Junctions of the switched wells
+* ----------------------------------------------------------------------------
+* Neither the kit's MOS model nor Magic's extraction carries an n-well's junction to the
+* substrate. Each switched well gets the kit's isolation-box figures at 0 V (0.07 fF/um2 and
+* 0.47 fF/um) on its drawn area and perimeter, the output reset's about 165 um2 and 70 um.
+xwell_arrp xarr.wellp  vss cparasitic c=45f
+xwell_arrn xarr.welln  vss cparasitic c=45f
+xwell_cmp  xcmfb.wellp vss cparasitic c=30f
+xwell_cmn  xcmfb.welln vss cparasitic c=30f
 
 .ends th_analog
