@@ -114,7 +114,8 @@ foreach s {1 -1} {
     set xa [expr {-$s * 12.0}]
     set xb [expr {-$s * 25.0}]
     rail $well $ywell [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
-    box values [expr {min($xb, $xb + $s)}]um [expr {$ywell - 0.4}]um [expr {max($xb, $xb + $s)}]um [expr {$ywell + 0.4}]um
+    set xl [expr {$xb + $s * 0.5}]
+    box values [expr {$xl - 0.5}]um [expr {$ywell - 0.4}]um [expr {$xl + 0.5}]um [expr {$ywell + 0.4}]um
     label $well c m3
 }
 

@@ -79,7 +79,7 @@ xmrn   outn   pob    vcm    welln  sg13_hv_pmos w=60u  l=0.45u ng=12
 * 2u/0.45u: about 8.6 kOhm at ss_cold near vcm, well within 50 mV of vcm 3 ns after po rises
 xmwcp  wellp  pob    vcm    wellp  sg13_hv_pmos w=2u   l=0.45u ng=1
 xmwcn  welln  pob    vcm    welln  sg13_hv_pmos w=2u   l=0.45u ng=1
-* 2u/0.4u: about 2.8 kOhm at ss_cold, well on vdda within 1 ns of po falling
+* 2u/0.4u: about 2.8 kOhm at ss_cold, well within 50 mV of vdda 1 ns after po falls
 xmwsp  wellp  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 
