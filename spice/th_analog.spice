@@ -51,7 +51,8 @@ xwire_p2b  p2b   vss cparasitic c=30f
 * ----------------------------------------------------------------------------
 * Neither the kit's MOS model nor Magic's extraction carries an n-well's junction to the
 * substrate. Each switched well gets the kit's isolation-box figures at 0 V (0.07 fF/um2 and
-* 0.47 fF/um) on its drawn area and perimeter, the output reset's about 165 um2 and 70 um.
+* 0.47 fF/um) on its drawn area and perimeter: 164 um2 and 70 um for the output reset, 74 um2
+* and 49 um for the sense refresh.
 xwell_arrp xarr.wellp  vss cparasitic c=45f
 xwell_arrn xarr.welln  vss cparasitic c=45f
 xwell_cmp  xcmfb.wellp vss cparasitic c=30f
