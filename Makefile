@@ -34,7 +34,8 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # Absorption branches
 # -----------------------------------------------------------------------------
 da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_model_hold.inc \
-    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc benches/stress_probe.inc
+    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc benches/da_phasegen.inc \
+    benches/stress_probe.inc benches/stress_phasegen.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
 
@@ -73,9 +74,17 @@ benches/da_pm.inc: $(DA_GEN) $(PM_NETLIST) benches/pm.inc
 benches/da_bootswitch.inc: $(DA_GEN) spice/bootswitch.spice benches/bootswitch.sp
 	$(TCLSH) tools/da_gen.tcl $@ xduta xdutb xcsa xcsb -- spice/bootswitch.spice benches/bootswitch.sp
 
-# The stress probe reads every sg13_hv device of the whole circuit.
+# The phasegen bench loads its own delay capacitors.
+benches/da_phasegen.inc: $(DA_GEN) spice/phasegen.spice benches/phasegen.sp
+	$(TCLSH) tools/da_gen.tcl $@ xdut -- spice/phasegen.spice benches/phasegen.sp
+
+# The stress probe reads every sg13_hv device of the whole circuit, and the phasegen bench
+# reads its own.
 benches/stress_probe.inc: tools/stress_gen.tcl tools/netlist.tcl $(NETLIST) benches/th_bench.inc
-	$(TCLSH) tools/stress_gen.tcl $@ xdut -- $(NETLIST) benches/th_bench.inc
+	$(TCLSH) tools/stress_gen.tcl --window conversion --window testmode $@ xdut -- $(NETLIST) benches/th_bench.inc
+
+benches/stress_phasegen.inc: tools/stress_gen.tcl tools/netlist.tcl spice/phasegen.spice benches/phasegen.sp
+	$(TCLSH) tools/stress_gen.tcl --window conversion --window reset $@ xdut -- spice/phasegen.spice benches/phasegen.sp
 
 # -----------------------------------------------------------------------------
 # Named nets of the drawn leaves

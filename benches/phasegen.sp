@@ -4,6 +4,7 @@ phasegen testbench
 * =============================================================================
 
 .include ../spice/phasegen.spice
+.include da_phasegen.inc
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -141,6 +142,12 @@ print rst_max_v
 meas tran idd_q avg i(vsup) from=0.8u to=1.0u
 let idd_static_ua = -1e6 * idd_q
 print idd_static_ua
+
+* Spans of the device-voltage probe: conversion up to the mid-track reset, then both resets
+* with the exit into track
+let window_conversion = time lt 2.2e-6
+let window_reset = time ge 2.2e-6
 .endc
 
+.include stress_phasegen.inc
 .end

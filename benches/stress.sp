@@ -1,11 +1,12 @@
-* stress: every sg13_hv device's voltages over full-scale, vss and vdda inputs, whole circuit
+* stress: every sg13_hv device's voltages over full-scale, vss and vdda inputs and a test-mode reset, whole circuit
 
 * =============================================================================
 * stress.sp    device voltages of the whole circuit
 * =============================================================================
 
 .include th_bench.inc
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* The short build resets for 4 cycles, so the test-mode measurement fits after the conversions.
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_short.vvp"]
 
 * ----------------------------------------------------------------------------
 * Input levels
@@ -20,11 +21,15 @@ vsn vsn 0 pwl(0 0.75 1.56u 0.75 1.561u 1.65 2.56u 1.65 2.561u 0 3.56u 0 3.561u {
 * ----------------------------------------------------------------------------
 * Clocks and logic
 * ----------------------------------------------------------------------------
-vclks  clk_s_src 0 pulse({vddd} 0 1u 1n 1n 549n 1u)
+* Seven conversions, then test mode from 7.8 us, entered in track. The start at 8.0 us runs
+* one measurement (ts 1, th 8): the reset ends into track near 8.55 us, and the hold ends in
+* the next reset near 9.45 us. clk_s falls at 7.9 us and stays low, as in test mode.
+vclks  clk_s_conv 0 pulse({vddd} 0 1u 1n 1n 549n 1u 7)
+vclkst clk_s_src clk_s_conv pwl(0 0 7.9u 0 7.901u {-vddd})
 vclk   clk_src   0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
 vrst   rst_n_src 0 pwl(0 0 120n 0 121n {vddd})
-vmode  mode_src  0 0
-vstart start_src 0 0
+vmode  mode_src  0 pwl(0 0 7.8u 0 7.801u {vddd})
+vstart start_src 0 pwl(0 0 8.0u 0 8.001u {vddd})
 vts3 ts3 0 0
 vts2 ts2 0 0
 vts1 ts1 0 0
@@ -40,20 +45,31 @@ vth2 th2 0 0
 vth1 th1 0 0
 vth0 th0 0 0
 
-* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
-vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
-vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
-vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
-vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
+* SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns.
+* From 7.9 us it samples throughout, as in test mode, its reset released 4 ns first.
+vsar   sar_conv    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u 7)
+vsart  sar_src     sar_conv    pwl(0 0 7.904u 0 7.905u {vdd})
+vsarb  sarb_conv   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u 7)
+vsarbt sarb_src    sarb_conv   pwl(0 0 7.904u 0 7.905u {-vdd})
+vsare  sare_conv   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u 7)
+vsaret sare_src    sare_conv   pwl(0 0 7.904u 0 7.905u {vdd})
+vsarr  sarrst_conv 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u 7)
+vsarrt sarrst_src  sarrst_conv pwl(0 0 7.9u 0 7.901u {-vdd})
 
 * ----------------------------------------------------------------------------
-* Run and the boosted nodes
+* Run, probe spans and the boosted nodes
 * ----------------------------------------------------------------------------
 * The boosted gate g and the boost capacitor's top plate bt reach vin + vdda while on. Their
 * junctions to the substrate (xmgd1's drain on g, the n-wells of xmc and xmpg on bt) are
 * printed against vss, as in every bootstrapped switch, and not limited.
 .control
-tran 0.2n 7.6u
+tran 0.2n 9.8u
+let window_conversion = time lt 7.8e-6
+let window_testmode = time ge 7.8e-6
+let half = v(vdda)[0] / 2
+meas tran reset_entry_s when v(xdut.xana.prst)=$&half rise=1 td=7.7u
+meas tran reset_exit_s when v(xdut.xana.prst)=$&half fall=1 td=7.9u
+meas tran reset_from_hold_s when v(xdut.xana.prst)=$&half rise=1 td=8.6u
 let vdda_v = v(vdda)[0]
 let g_junction_max_v = max(vecmax(v(xdut.xana.xswp.g)), vecmax(v(xdut.xana.xswn.g)))
 let bt_well_max_v = max(vecmax(v(xdut.xana.xswp.bt)), vecmax(v(xdut.xana.xswn.bt)))

@@ -86,31 +86,59 @@ xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
-* 0.5u/2u and 1u/2u: slow pairs that set most of each gap, about 2.7 ns at typ. An rppd into a
-* cap_cmim spreads less over the corners and met the 2 to 4 ns target, but left the operating
-* point of several whole-circuit benches unsolvable in ngspice.
-xmf1   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf2   po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf3   po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf4   po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+* Each delay is a unit inverter starved by always-on rail devices into a cap_cmim, then a
+* buffer into the latch gates. The capacitor holds the slow node against the input edge,
+* which reaches it only through the overlap of a unit device, and the buffer holds the
+* latch gates against the overlap of the 10u and 6u devices when their drains fall.
+* delayed po
+* 1u/1.2u and 2u/1.2u: rail devices that set the gap, 2.5 ns at typ
+xmf1   f1      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
+xmf2   f2      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
+* 1u/0.45u and 2u/0.4u: unit inverter
+xmf3   po_f    po     f1   vss  sg13_hv_nmos w=1u   l=0.45u
+xmf4   po_f    po     f2   vdda sg13_hv_pmos w=2u   l=0.4u
+* 7u square, about 75 fF: the smallest cap_cmim of the kit
+xcf1   po_f    vss    cap_cmim w=7u l=7u
+* 4u/0.45u and 10u/0.4u: buffer, as strong as the output finals
+xmf5   po_d    po_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
+xmf6   po_d    po_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
+
+* delayed p2
+* sizes as for po
+xmf7   f3      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
+xmf8   f4      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
+xmf9   p2_f    p2     f3   vss  sg13_hv_nmos w=1u   l=0.45u
+xmf10  p2_f    p2     f4   vdda sg13_hv_pmos w=2u   l=0.4u
+xcf2   p2_f    vss    cap_cmim w=7u l=7u
+xmf11  p2_d    p2_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
+xmf12  p2_d    p2_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
 * -----------------------------------------------------------------------------
 
-* 0.5u/2u and 1u/2u: four slow stages, p1 falls about 1.5 ns after p1e
-xmd1   d1      p1e_i  vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmd2   d1      p1e_i  vdda vdda sg13_hv_pmos w=1u   l=2u
-xmd3   d2      d1     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmd4   d2      d1     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmd5   d3      d2     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmd6   d3      d2     vdda vdda sg13_hv_pmos w=1u   l=2u
-xmd7   d4      d3     vss  vss  sg13_hv_nmos w=0.5u l=2u
-xmd8   d4      d3     vdda vdda sg13_hv_pmos w=1u   l=2u
+* Two delays as in the latch, so p1 falls about 3 ns after p1e at typ. Their buffers
+* drive only unit and NOR2 gates.
+* 1u/1.2u and 2u/1.2u: rail devices, as in the latch
+xmd1   g1      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
+xmd2   g2      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
+* 1u/0.45u and 2u/0.4u: unit inverter
+xmd3   d1      p1e_i  g1   vss  sg13_hv_nmos w=1u   l=0.45u
+xmd4   d1      p1e_i  g2   vdda sg13_hv_pmos w=2u   l=0.4u
+* 7u square: smallest cap_cmim
+xcd1   d1      vss    cap_cmim w=7u l=7u
+* 1u/0.45u and 2u/0.4u: unit buffer
+xmd5   d2      d1     vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmd6   d2      d1     vdda vdda sg13_hv_pmos w=2u   l=0.4u
+
+* sizes as above
+xmd7   g3      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
+xmd8   g4      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
+xmd9   d3      d2     g3   vss  sg13_hv_nmos w=1u   l=0.45u
+xmd10  d3      d2     g4   vdda sg13_hv_pmos w=2u   l=0.4u
+xcd2   d3      vss    cap_cmim w=7u l=7u
+xmd11  d4      d3     vss  vss  sg13_hv_nmos w=1u   l=0.45u
+xmd12  d4      d3     vdda vdda sg13_hv_pmos w=2u   l=0.4u
 
 * p1 = p1e_i or d4, so p1 rises with p1e and falls after it
 * 1u/0.45u and 4u/0.4u: NOR2

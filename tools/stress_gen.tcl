@@ -3,13 +3,16 @@
 # stress_gen.tcl    voltage probe of every sg13_hv device
 # =============================================================================
 #
-# Usage: tclsh tools/stress_gen.tcl OUT.inc INSTANCE [INSTANCE ...] -- NETLIST ...
+# Usage: tclsh tools/stress_gen.tcl [--window NAME ...] OUT.inc INSTANCE [INSTANCE ...] -- NETLIST ...
 #
 # Writes a .control block that takes, over the whole transient, each sg13_hv MOS's largest
 # gate-to-channel voltage (|vgs| and |vgd|) and drain-to-source voltage, and prints the worst
 # device of each over the whole circuit and within each leaf instance. Gate-to-bulk is printed
 # apart, since the bootstrapped devices hold their gate at vin + vdda over a bulk on vss while
 # on. The probe reads schematic nets, so it runs with every leaf as its schematic.
+#
+# Each --window NAME repeats the two figures within the part of the run where the bench's own
+# vector window_NAME is 1 (a mask over time, set before the probe runs).
 
 proc fail {message} {
     puts stderr "stress_gen: $message"
@@ -43,9 +46,18 @@ proc voltage {node} {
 # Main
 # -----------------------------------------------------------------------------
 
+set windows {}
+while {[lindex $argv 0] eq "--window"} {
+    if {![regexp {^[a-z][a-z0-9_]*$} [lindex $argv 1]]} {
+        fail "window name '[lindex $argv 1]' is not a lower-case word"
+    }
+    lappend windows [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+
 set devices {}
-lassign [walk_arguments $argv "stress_gen.tcl OUT.inc INSTANCE ... -- NETLIST ..." add_device] \
-    output roots netlists
+lassign [walk_arguments $argv "stress_gen.tcl \[--window NAME ...\] OUT.inc INSTANCE ... -- NETLIST ..." \
+    add_device] output roots netlists
 if {[llength $devices] == 0} {
     fail "no sg13_hv MOS under [join $roots {, }]"
 }
@@ -54,6 +66,17 @@ if {[llength $devices] == 0} {
 set leaves {}
 foreach device $devices {
     dict lappend leaves [join [lrange [split [lindex $device 0] .] 0 end-1] .] $device
+}
+
+# The whole run first, with no mask and no suffix, then each window
+set spans [list {} {*}$windows]
+
+proc suffix {span} {
+    expr {$span eq "" ? "" : "_$span"}
+}
+
+proc masked {expression span} {
+    expr {$span eq "" ? $expression : "$expression * window_$span"}
 }
 
 set lines [list \
@@ -67,14 +90,23 @@ set lines [list \
     "set gate_channel_worst = none" \
     "set drain_source_worst = none" \
     "set gate_bulk_worst = none"]
-foreach {leaf members} $leaves {
+foreach span $windows {
     lappend lines \
-        "" \
-        "* $leaf" \
-        "let leaf_gc = 0" \
-        "let leaf_ds = 0" \
-        "set leaf_gc_worst = none" \
-        "set leaf_ds_worst = none"
+        "let gate_channel_${span}_max_v = 0" \
+        "let drain_source_${span}_max_v = 0" \
+        "set gate_channel_${span}_worst = none" \
+        "set drain_source_${span}_worst = none"
+}
+foreach {leaf members} $leaves {
+    lappend lines "" "* $leaf"
+    foreach span $spans {
+        set tag [suffix $span]
+        lappend lines \
+            "let leaf_gc$tag = 0" \
+            "let leaf_ds$tag = 0" \
+            "set leaf_gc${tag}_worst = none" \
+            "set leaf_ds${tag}_worst = none"
+    }
     foreach device $members {
         lassign $device name drain gate source bulk
         set d [voltage $drain]
@@ -82,39 +114,56 @@ foreach {leaf members} $leaves {
         set s [voltage $source]
         set b [voltage $bulk]
         set short [lindex [split $name .] end]
+        foreach span $spans {
+            set tag [suffix $span]
+            set gs [masked "abs($g - $s)" $span]
+            set gd [masked "abs($g - $d)" $span]
+            set ds [masked "abs($d - $s)" $span]
+            lappend lines \
+                "let stress = max(vecmax($gs), vecmax($gd))" \
+                "if stress gt leaf_gc$tag" \
+                "  let leaf_gc$tag = stress" \
+                "  set leaf_gc${tag}_worst = $short" \
+                "end" \
+                "let stress = vecmax($ds)" \
+                "if stress gt leaf_ds$tag" \
+                "  let leaf_ds$tag = stress" \
+                "  set leaf_ds${tag}_worst = $short" \
+                "end"
+        }
         lappend lines \
-            "let stress = max(vecmax(abs($g - $s)), vecmax(abs($g - $d)))" \
-            "if stress gt leaf_gc" \
-            "  let leaf_gc = stress" \
-            "  set leaf_gc_worst = $short" \
-            "end" \
-            "let stress = vecmax(abs($d - $s))" \
-            "if stress gt leaf_ds" \
-            "  let leaf_ds = stress" \
-            "  set leaf_ds_worst = $short" \
-            "end" \
             "let stress = vecmax(abs($g - $b))" \
             "if stress gt gate_bulk_max_v" \
             "  let gate_bulk_max_v = stress" \
             "  set gate_bulk_worst = $name" \
             "end"
     }
+    foreach span $spans {
+        set tag [suffix $span]
+        set label [expr {$span eq "" ? "" : " in $span"}]
+        lappend lines \
+            "echo leaf $leaf$label: gate-channel \$&leaf_gc$tag V \$leaf_gc${tag}_worst, drain-source \$&leaf_ds$tag V \$leaf_ds${tag}_worst" \
+            "if leaf_gc$tag gt gate_channel${tag}_max_v" \
+            "  let gate_channel${tag}_max_v = leaf_gc$tag" \
+            "  set gate_channel${tag}_worst = $leaf.\$leaf_gc${tag}_worst" \
+            "end" \
+            "if leaf_ds$tag gt drain_source${tag}_max_v" \
+            "  let drain_source${tag}_max_v = leaf_ds$tag" \
+            "  set drain_source${tag}_worst = $leaf.\$leaf_ds${tag}_worst" \
+            "end"
+    }
+}
+lappend lines "" "print gate_channel_max_v drain_source_max_v gate_bulk_max_v"
+foreach span $spans {
+    set tag [suffix $span]
+    if {$span ne ""} {
+        lappend lines "print gate_channel${tag}_max_v drain_source${tag}_max_v"
+    }
     lappend lines \
-        "echo leaf $leaf: gate-channel \$&leaf_gc V \$leaf_gc_worst, drain-source \$&leaf_ds V \$leaf_ds_worst" \
-        "if leaf_gc gt gate_channel_max_v" \
-        "  let gate_channel_max_v = leaf_gc" \
-        "  set gate_channel_worst = $leaf.\$leaf_gc_worst" \
-        "end" \
-        "if leaf_ds gt drain_source_max_v" \
-        "  let drain_source_max_v = leaf_ds" \
-        "  set drain_source_worst = $leaf.\$leaf_ds_worst" \
-        "end"
+        "echo gate_channel${tag}_worst: \$gate_channel${tag}_worst" \
+        "echo drain_source${tag}_worst: \$drain_source${tag}_worst"
 }
 lappend lines \
-    "" \
-    "print gate_channel_max_v drain_source_max_v gate_bulk_max_v" \
-    "echo gate_channel_worst: \$gate_channel_worst" \
-    "echo drain_source_worst: \$drain_source_worst" \
     "echo gate_bulk_worst: \$gate_bulk_worst" \
     ".endc"
 
