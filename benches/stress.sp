@@ -1,4 +1,4 @@
-* stress: every sg13_hv device's voltages over full-scale, vss and vdda inputs and a test-mode reset, whole circuit
+* stress: every sg13_hv device's voltages in conversion and a test-mode reset, whole circuit
 
 * =============================================================================
 * stress.sp    device voltages of the whole circuit
@@ -22,8 +22,8 @@ vsn vsn 0 pwl(0 0.75 1.56u 0.75 1.561u 1.65 2.56u 1.65 2.561u 0 3.56u 0 3.561u {
 * Clocks and logic
 * ----------------------------------------------------------------------------
 * Seven conversions, then test mode from 7.8 us, entered in track. The start at 8.0 us runs
-* one measurement (ts 1, th 8): the reset ends into track near 8.55 us, and the hold ends in
-* the next reset near 9.45 us. clk_s falls at 7.9 us and stays low, as in test mode.
+* one measurement (ts 1, th 8): the reset ends into track near 8.65 us, and the hold ends in
+* the next reset near 9.55 us. clk_s falls at 7.9 us and stays low, as in test mode.
 vclks  clk_s_conv 0 pulse({vddd} 0 1u 1n 1n 549n 1u 7)
 vclkst clk_s_src clk_s_conv pwl(0 0 7.9u 0 7.901u {-vddd})
 vclk   clk_src   0 pulse(0 {vddd} 50n 1n 1n 49n 100n)

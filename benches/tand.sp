@@ -85,10 +85,6 @@ ctnpos atn_pos 0 10p
 .nodeset v(xpos.xana.xphase.e1)=1 v(xpos.xana.xphase.e2)=1 v(xpos.xana.xphase.h1)=1
 + v(xpos.xana.xphase.h2)=1 v(xpos.xana.xphase.o1)=1 v(xpos.xana.xphase.o2)=1
 + v(xpos.xana.xphase.o3)=1 v(xpos.xana.xphase.q1)=1 v(xpos.xana.xphase.q2)=1
-* The delay capacitors' nodes start at their track levels, a start only as above, since
-* gmin stepping ran into NaN from them with their absorption branches.
-.nodeset v(xpos.xana.xphase.po_f)=0 v(xpos.xana.xphase.p2_f)={vdd}
-+ v(xpos.xana.xphase.d1)=0 v(xpos.xana.xphase.d3)=0
 
 * ----------------------------------------------------------------------------
 * Level -FS
@@ -119,10 +115,6 @@ ctnneg atn_neg 0 10p
 .nodeset v(xneg.xphase.e1)=1 v(xneg.xphase.e2)=1 v(xneg.xphase.h1)=1
 + v(xneg.xphase.h2)=1 v(xneg.xphase.o1)=1 v(xneg.xphase.o2)=1
 + v(xneg.xphase.o3)=1 v(xneg.xphase.q1)=1 v(xneg.xphase.q2)=1
-* The delay capacitors' nodes start at their track levels, a start only as above, since
-* gmin stepping ran into NaN from them with their absorption branches.
-.nodeset v(xneg.xphase.po_f)=0 v(xneg.xphase.p2_f)={vdd}
-+ v(xneg.xphase.d1)=0 v(xneg.xphase.d3)=0
 
 .control
 save v(vdda) v(vsp_pos) v(vsn_pos) v(vsp_neg) v(vsn_neg) v(atp_pos) v(atn_pos) v(atp_neg) v(atn_neg)

@@ -89,10 +89,6 @@ ctn atn 0 10p
 .nodeset v(xdut.xana.xphase.e1)=1 v(xdut.xana.xphase.e2)=1 v(xdut.xana.xphase.h1)=1
 + v(xdut.xana.xphase.h2)=1 v(xdut.xana.xphase.o1)=1 v(xdut.xana.xphase.o2)=1
 + v(xdut.xana.xphase.o3)=1 v(xdut.xana.xphase.q1)=1 v(xdut.xana.xphase.q2)=1
-* The delay capacitors' nodes start at their track levels, a start only as above, since
-* gmin stepping ran into NaN from them with their absorption branches.
-.nodeset v(xdut.xana.xphase.po_f)=0 v(xdut.xana.xphase.p2_f)={vdd}
-+ v(xdut.xana.xphase.d1)=0 v(xdut.xana.xphase.d3)=0
 
 * Reset ends near 1.05 us; the run stops 200 ns after the hold.
 .param tstop={1.1u + (ts_cycles + th_cycles)*100n + 200n}

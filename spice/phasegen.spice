@@ -86,30 +86,36 @@ xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
-* Each delay is a unit inverter starved by always-on rail devices into a cap_cmim, then a
-* buffer into the latch gates. The capacitor holds the slow node against the input edge,
-* which reaches it only through the overlap of a unit device, and the buffer holds the
+* Each delay is an inverter starved by long series devices with their gates tied on, into a
+* cap_cmim, then a buffer into the latch gates. The capacitor holds the slow node against the
+* input edge, which reaches it only through the inverter's overlap, and the buffer holds the
 * latch gates against the overlap of the 10u and 6u devices when their drains fall.
+* The long devices sit next to the capacitor, so no stack node floats. With them at the rails
+* the whole circuit's operating point was unsolvable in ngspice (tan d bench at ss_cold,
+* stress bench), and gated by the input their stack nodes were kicked 2 V past vss. The
+* absorption branches of a 7u cap_cmim (up to 0.9 TOhm) also left operating points
+* unsolvable, so each capacitor is the array's unit.
+
 * delayed po
-* 1u/1.2u and 2u/1.2u: rail devices that set the gap, 2.5 ns at typ
-xmf1   f1      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
-xmf2   f2      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
-* 1u/0.45u and 2u/0.4u: unit inverter
-xmf3   po_f    po     f1   vss  sg13_hv_nmos w=1u   l=0.45u
-xmf4   po_f    po     f2   vdda sg13_hv_pmos w=2u   l=0.4u
-* 7u square, about 75 fF: the smallest cap_cmim of the kit
-xcf1   po_f    vss    cap_cmim w=7u l=7u
+* 3u/0.45u and 6u/0.4u: three unit inverters wide, for the 250 fF
+xmf1   f1      po     vss  vss  sg13_hv_nmos w=3u   l=0.45u
+xmf2   f2      po     vdda vdda sg13_hv_pmos w=6u   l=0.4u
+* 3u/1.2u and 6u/1.2u: series devices that set the gap, about 2.7 ns at typ
+xmf3   po_f    vdda   f1   vss  sg13_hv_nmos w=3u   l=1.2u
+xmf4   po_f    vss    f2   vdda sg13_hv_pmos w=6u   l=1.2u
+* 12.85u square, about 250 fF: the array's unit
+xcf1   po_f    vss    cap_cmim w=12.85u l=12.85u
 * 4u/0.45u and 10u/0.4u: buffer, as strong as the output finals
 xmf5   po_d    po_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
 xmf6   po_d    po_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
 
 * delayed p2
 * sizes as for po
-xmf7   f3      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
-xmf8   f4      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
-xmf9   p2_f    p2     f3   vss  sg13_hv_nmos w=1u   l=0.45u
-xmf10  p2_f    p2     f4   vdda sg13_hv_pmos w=2u   l=0.4u
-xcf2   p2_f    vss    cap_cmim w=7u l=7u
+xmf7   f3      p2     vss  vss  sg13_hv_nmos w=3u   l=0.45u
+xmf8   f4      p2     vdda vdda sg13_hv_pmos w=6u   l=0.4u
+xmf9   p2_f    vdda   f3   vss  sg13_hv_nmos w=3u   l=1.2u
+xmf10  p2_f    vss    f4   vdda sg13_hv_pmos w=6u   l=1.2u
+xcf2   p2_f    vss    cap_cmim w=12.85u l=12.85u
 xmf11  p2_d    p2_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
 xmf12  p2_d    p2_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
 
@@ -117,26 +123,26 @@ xmf12  p2_d    p2_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
 * Early fall of p1e
 * -----------------------------------------------------------------------------
 
-* Two delays as in the latch, so p1 falls about 3 ns after p1e at typ. Their buffers
-* drive only unit and NOR2 gates.
-* 1u/1.2u and 2u/1.2u: rail devices, as in the latch
-xmd1   g1      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
-xmd2   g2      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
-* 1u/0.45u and 2u/0.4u: unit inverter
-xmd3   d1      p1e_i  g1   vss  sg13_hv_nmos w=1u   l=0.45u
-xmd4   d1      p1e_i  g2   vdda sg13_hv_pmos w=2u   l=0.4u
-* 7u square: smallest cap_cmim
-xcd1   d1      vss    cap_cmim w=7u l=7u
+* Two delays as in the latch, so p1 falls about 4 ns after p1e at typ. Their buffers drive
+* only the second delay and the NOR2 gates.
+* 3u/0.45u and 6u/0.4u: inverter as in the latch
+xmd1   g1      p1e_i  vss  vss  sg13_hv_nmos w=3u   l=0.45u
+xmd2   g2      p1e_i  vdda vdda sg13_hv_pmos w=6u   l=0.4u
+* 3u/1.2u and 6u/1.2u: series devices, as in the latch
+xmd3   d1      vdda   g1   vss  sg13_hv_nmos w=3u   l=1.2u
+xmd4   d1      vss    g2   vdda sg13_hv_pmos w=6u   l=1.2u
+* 12.85u square: the array's unit
+xcd1   d1      vss    cap_cmim w=12.85u l=12.85u
 * 1u/0.45u and 2u/0.4u: unit buffer
 xmd5   d2      d1     vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmd6   d2      d1     vdda vdda sg13_hv_pmos w=2u   l=0.4u
 
 * sizes as above
-xmd7   g3      vdda   vss  vss  sg13_hv_nmos w=1u   l=1.2u
-xmd8   g4      vss    vdda vdda sg13_hv_pmos w=2u   l=1.2u
-xmd9   d3      d2     g3   vss  sg13_hv_nmos w=1u   l=0.45u
-xmd10  d3      d2     g4   vdda sg13_hv_pmos w=2u   l=0.4u
-xcd2   d3      vss    cap_cmim w=7u l=7u
+xmd7   g3      d2     vss  vss  sg13_hv_nmos w=3u   l=0.45u
+xmd8   g4      d2     vdda vdda sg13_hv_pmos w=6u   l=0.4u
+xmd9   d3      vdda   g3   vss  sg13_hv_nmos w=3u   l=1.2u
+xmd10  d3      vss    g4   vdda sg13_hv_pmos w=6u   l=1.2u
+xcd2   d3      vss    cap_cmim w=12.85u l=12.85u
 xmd11  d4      d3     vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmd12  d4      d3     vdda vdda sg13_hv_pmos w=2u   l=0.4u
 
