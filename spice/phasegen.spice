@@ -90,11 +90,11 @@ xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 * cap_cmim, then a buffer into the latch gates. The capacitor holds the slow node against the
 * input edge, which reaches it only through the inverter's overlap, and the buffer holds the
 * latch gates against the overlap of the 10u and 6u devices when their drains fall.
-* The long devices sit next to the capacitor, so no stack node floats. With them at the rails
-* the whole circuit's operating point was unsolvable in ngspice (tan d bench at ss_cold,
-* stress bench), and gated by the input their stack nodes were kicked 2 V past vss. The
-* absorption branches of a 7u cap_cmim (up to 0.9 TOhm) also left operating points
-* unsolvable, so each capacitor is the array's unit.
+* The long devices sit next to the capacitor, so no stack node floats. Gated by the input
+* their stack nodes were kicked 2 V past vss. The whole circuit's operating point is fragile
+* here: with the long devices at the rails, or with 7u capacitors (absorption branches up to
+* 0.9 TOhm), gmin stepping failed in the tan d or stress bench. Each capacitor is the array's
+* unit, and th_bench.inc and hold.inc start the delay nodes at their track levels.
 
 * delayed po
 * 3u/0.45u and 6u/0.4u: three unit inverters wide, for the 250 fF
