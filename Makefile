@@ -34,7 +34,7 @@ $(BUILD)/rtl/sequencer_short.vvp: rtl/sequencer.sv
 # Absorption branches
 # -----------------------------------------------------------------------------
 da: benches/da.inc benches/da_tand.inc benches/da_testmode.inc benches/da_noise.inc benches/da_model_hold.inc \
-    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc benches/da_phasegen.inc \
+    benches/da_hold.inc benches/da_pm.inc benches/da_bootswitch.inc \
     benches/stress_probe.inc benches/stress_phasegen.inc
 
 DA_GEN := tools/da_gen.tcl tools/netlist.tcl
@@ -74,10 +74,6 @@ benches/da_pm.inc: $(DA_GEN) $(PM_NETLIST) benches/pm.inc
 benches/da_bootswitch.inc: $(DA_GEN) spice/bootswitch.spice benches/bootswitch.sp
 	$(TCLSH) tools/da_gen.tcl $@ xduta xdutb xcsa xcsb -- spice/bootswitch.spice benches/bootswitch.sp
 
-# The phasegen bench loads its own delay capacitors.
-benches/da_phasegen.inc: $(DA_GEN) spice/phasegen.spice benches/phasegen.sp
-	$(TCLSH) tools/da_gen.tcl $@ xdut -- spice/phasegen.spice benches/phasegen.sp
-
 # The stress probe reads every sg13_hv device of the whole circuit, and the phasegen bench
 # reads its own.
 benches/stress_probe.inc: tools/stress_gen.tcl tools/netlist.tcl $(NETLIST) benches/th_bench.inc
@@ -108,10 +104,9 @@ PYTHON_EXE ?= python3
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE       := $(BUILD)/layout/bootswitch.gds $(BUILD)/layout/caparray.gds
 LAYOUT     := $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell).gds)
-JOINED     := $(foreach cell,$(DRAWN),$(BUILD)/joined/$(cell).spice)
 
 .PHONY: layout layout-png
-layout: $(LAYOUT) $(JOINED)
+layout: $(LAYOUT)
 
 $(CORE) &: layout/core.tcl layout/draw.tcl
 	rm -f $(CORE)
@@ -122,14 +117,6 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@ || { echo "missing $@"; exit 1; }
-
-# The whole circuit simulates each drawn leaf with its parallel fingers joined into one device,
-# which halves the devices that a transistor row evaluates. The leaf's own configuration keeps
-# Magic's netlist as written.
-$(BUILD)/joined/%.spice: $(BUILD)/layout/%.gds spice/%.spice tools/fingers.tcl
-	mkdir -p $(dir $@)
-	signoff extract signoff/$*.toml $*
-	$(TCLSH) tools/fingers.tcl $(BUILD)/extracted/$*.spice $@
 
 layout-png: doc/layout.png
 

@@ -81,9 +81,6 @@ xwell_cmn  xcmfb.welln 0 cparasitic c=30f
 .nodeset v(xphase.e1)=1 v(xphase.e2)=1 v(xphase.h1)=1
 + v(xphase.h2)=1 v(xphase.o1)=1 v(xphase.o2)=1
 + v(xphase.o3)=1 v(xphase.q1)=1 v(xphase.q2)=1
-* The delay capacitors' nodes start at their track levels, a start only as above. Without it
-* gmin stepping failed at ss_cold.
-.nodeset v(xphase.po_f)=0 v(xphase.p2_f)={vdd} v(xphase.d1)=0 v(xphase.d3)=0
 
 * ----------------------------------------------------------------------------
 * SAR load

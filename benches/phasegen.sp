@@ -4,7 +4,6 @@ phasegen testbench
 * =============================================================================
 
 .include ../spice/phasegen.spice
-.include da_phasegen.inc
 
 * -----------------------------------------------------------------------------
 * Supplies

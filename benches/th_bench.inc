@@ -47,10 +47,6 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 .nodeset v(xdut.xana.xphase.e1)=1 v(xdut.xana.xphase.e2)=1 v(xdut.xana.xphase.h1)=1
 + v(xdut.xana.xphase.h2)=1 v(xdut.xana.xphase.o1)=1 v(xdut.xana.xphase.o2)=1
 + v(xdut.xana.xphase.o3)=1 v(xdut.xana.xphase.q1)=1 v(xdut.xana.xphase.q2)=1
-* The delay capacitors' nodes start at their track levels, a start only as above. Without it
-* gmin stepping failed in the function bench at ss_cold.
-.nodeset v(xdut.xana.xphase.po_f)=0 v(xdut.xana.xphase.p2_f)={vdd}
-+ v(xdut.xana.xphase.d1)=0 v(xdut.xana.xphase.d3)=0
 
 * ----------------------------------------------------------------------------
 * Loads

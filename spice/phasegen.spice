@@ -86,65 +86,31 @@ xmq5   q2      rst_hb vdda vdda sg13_hv_pmos w=6u   l=0.4u
 xmq6   po_i    p2_d   q2   vdda sg13_hv_pmos w=6u   l=0.4u
 
 * The feedback is taken at the driven outputs, so the gaps include the drivers.
-* Each delay is an inverter starved by long series devices with their gates tied on, into a
-* cap_cmim, then a buffer into the latch gates. The capacitor holds the slow node against the
-* input edge, which reaches it only through the inverter's overlap, and the buffer holds the
-* latch gates against the overlap of the 10u and 6u devices when their drains fall.
-* The long devices sit next to the capacitor, so no stack node floats. Gated by the input
-* their stack nodes were kicked 2 V past vss. The whole circuit's operating point is fragile
-* here: with the long devices at the rails, or with 7u capacitors (absorption branches up to
-* 0.9 TOhm), gmin stepping failed in the tan d or stress bench. Each capacitor is the array's
-* unit, and th_bench.inc and hold.inc start the delay nodes at their track levels.
-
-* delayed po
-* 3u/0.45u and 6u/0.4u: three unit inverters wide, for the 250 fF
-xmf1   f1      po     vss  vss  sg13_hv_nmos w=3u   l=0.45u
-xmf2   f2      po     vdda vdda sg13_hv_pmos w=6u   l=0.4u
-* 3u/1.2u and 6u/1.2u: series devices that set the gap, about 2.7 ns at typ
-xmf3   po_f    vdda   f1   vss  sg13_hv_nmos w=3u   l=1.2u
-xmf4   po_f    vss    f2   vdda sg13_hv_pmos w=6u   l=1.2u
-* 12.85u square, about 250 fF: the array's unit
-xcf1   po_f    vss    cap_cmim w=12.85u l=12.85u
-* 4u/0.45u and 10u/0.4u: buffer, as strong as the output finals
-xmf5   po_d    po_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
-xmf6   po_d    po_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
-
-* delayed p2
-* sizes as for po
-xmf7   f3      p2     vss  vss  sg13_hv_nmos w=3u   l=0.45u
-xmf8   f4      p2     vdda vdda sg13_hv_pmos w=6u   l=0.4u
-xmf9   p2_f    vdda   f3   vss  sg13_hv_nmos w=3u   l=1.2u
-xmf10  p2_f    vss    f4   vdda sg13_hv_pmos w=6u   l=1.2u
-xcf2   p2_f    vss    cap_cmim w=12.85u l=12.85u
-xmf11  p2_d    p2_f   vss  vss  sg13_hv_nmos w=4u   l=0.45u
-xmf12  p2_d    p2_f   vdda vdda sg13_hv_pmos w=10u  l=0.4u
+* 0.5u/2u and 1u/2u: slow pairs that set most of each gap, about 2.7 ns at typ. An rppd into a
+* cap_cmim spreads less over the corners and met the 2 to 4 ns target, but left the operating
+* point of several whole-circuit benches unsolvable in ngspice.
+xmf1   po_f    po     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf2   po_f    po     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf3   po_d    po_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf4   po_d    po_f   vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf5   p2_f    p2     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf6   p2_f    p2     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmf7   p2_d    p2_f   vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmf8   p2_d    p2_f   vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * -----------------------------------------------------------------------------
 * Early fall of p1e
 * -----------------------------------------------------------------------------
 
-* Two delays as in the latch, so p1 falls about 4 ns after p1e at typ. Their buffers drive
-* only the second delay and the NOR2 gates.
-* 3u/0.45u and 6u/0.4u: inverter as in the latch
-xmd1   g1      p1e_i  vss  vss  sg13_hv_nmos w=3u   l=0.45u
-xmd2   g2      p1e_i  vdda vdda sg13_hv_pmos w=6u   l=0.4u
-* 3u/1.2u and 6u/1.2u: series devices, as in the latch
-xmd3   d1      vdda   g1   vss  sg13_hv_nmos w=3u   l=1.2u
-xmd4   d1      vss    g2   vdda sg13_hv_pmos w=6u   l=1.2u
-* 12.85u square: the array's unit
-xcd1   d1      vss    cap_cmim w=12.85u l=12.85u
-* 1u/0.45u and 2u/0.4u: unit buffer
-xmd5   d2      d1     vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmd6   d2      d1     vdda vdda sg13_hv_pmos w=2u   l=0.4u
-
-* sizes as above
-xmd7   g3      d2     vss  vss  sg13_hv_nmos w=3u   l=0.45u
-xmd8   g4      d2     vdda vdda sg13_hv_pmos w=6u   l=0.4u
-xmd9   d3      vdda   g3   vss  sg13_hv_nmos w=3u   l=1.2u
-xmd10  d3      vss    g4   vdda sg13_hv_pmos w=6u   l=1.2u
-xcd2   d3      vss    cap_cmim w=12.85u l=12.85u
-xmd11  d4      d3     vss  vss  sg13_hv_nmos w=1u   l=0.45u
-xmd12  d4      d3     vdda vdda sg13_hv_pmos w=2u   l=0.4u
+* 0.5u/2u and 1u/2u: four slow stages, p1 falls about 1.5 ns after p1e
+xmd1   d1      p1e_i  vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmd2   d1      p1e_i  vdda vdda sg13_hv_pmos w=1u   l=2u
+xmd3   d2      d1     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmd4   d2      d1     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmd5   d3      d2     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmd6   d3      d2     vdda vdda sg13_hv_pmos w=1u   l=2u
+xmd7   d4      d3     vss  vss  sg13_hv_nmos w=0.5u l=2u
+xmd8   d4      d3     vdda vdda sg13_hv_pmos w=1u   l=2u
 
 * p1 = p1e_i or d4, so p1 rises with p1e and falls after it
 * 1u/0.45u and 4u/0.4u: NOR2
