@@ -17,11 +17,15 @@ folded-cascode amplifier in flip-around, so the held output equals the sampled i
 capacitor ratio.
 
 Every switch on the amplifier's summing node has its far end on vcm, the node's own potential in
-hold, so an off switch there sees about 0 V and the hold node does not leak at 125 C. Every
-switch that is off in hold on the summing nodes, the bottom plates, the outputs and the CMFB's
-sense plates is an hv PMOS, whose radiation-induced leakage the study of TID failures in SAR
-ADCs (Sections 4 and 5) finds negligible, so the held charge and the output are not drained by
-the NMOS leakage that the study traced to the top-plate switch (section 5.2).
+hold, so an off switch there sees about 0 V and the hold node does not leak at 125 C. The
+switches on the summing nodes, the bottom-plate reset, the output reset and the CMFB's sense
+refresh are hv PMOS, whose radiation-induced leakage the study of TID failures in SAR ADCs
+(Sections 4 and 5) finds negligible, so the NMOS leakage that the study traced to the top-plate
+switch does not drain the held charge through them. Two NMOS stay off in hold beside the signal:
+the bootstrapped input switches on the bottom plates and the test mux on the outputs (section
+5.2). The output reset and the sense refresh follow the outputs in hold, so their n-wells are
+switched: on vcm while they conduct and on vdda in hold, where no drain junction forward-biases
+over the signal range.
 
 A sequencer in SystemVerilog on sg13g2_stdcell at 1.2 V runs conversion mode, in which the
 track phase follows the sample clock, and a production test mode, in which a tester measures the
@@ -49,9 +53,11 @@ block       content
 ==========  =====================================================================================
 bootswitch  bootstrapped NMOS input switch, one per side, boost capacitor in cap_cmim
 phasegen    level shifters from 1.2 to 3.3 V and the non-overlapping phases p1, p1e, p2, po, prst, ptm
-caparray    4 x 250 fF cap_cmim per side, common-centroid with dummies, and the phase switches
+caparray    4 x 250 fF cap_cmim per side, common-centroid with dummies, the phase switches, and the
+            switches of the output reset's n-wells
 holdamp     fully differential folded cascode, PMOS input, NMOS folding
-cmfb        switched-capacitor common-mode feedback, refreshed in track and reset, active in hold
+cmfb        switched-capacitor common-mode feedback, refreshed in track and reset, active in hold,
+            with the switches of the sense refresh's n-wells
 bias        constant-gm reference with an rppd resistor and a start-up device
 testmux     sg13_hv transmission gates from outp, outn to atp, atn in test mode
 sequencer   rtl/sequencer.sv, conversion and test sequences with reset, ts and th counters
@@ -67,7 +73,8 @@ phase  high                                   drives
 p1     track, falls 2.5 to 5.5 ns after p1e   bootswitches
 p1e    track, p1eb is its complement          top-plate PMOS (p1eb), which opens the sample
 p2     hold                                   flip switches, CMFB connection to the outputs
-po     track or reset (p1 or prst)            output-reset PMOS (pob), CMFB refresh (po on cmc, pob on the sense plates)
+po     track or reset (p1 or prst)            output-reset PMOS (pob), CMFB refresh (po on cmc, pob on the sense plates),
+                                              n-well switches (pob to vcm, po to vdda)
 prst   test-mode reset                        summing-node and bottom-plate reset PMOS (prstb)
 ptm    test mode, track and hold              test mux
 =====  =====================================  ==========================================================
@@ -139,8 +146,8 @@ The table below gives every row of the sign-off at every corner that it names, a
 over its mismatch samples and swept loads. The rows and their limits are the specification's,
 apart from the project rows sar_capture, reset_exit, overrange_recovery, tid_error and
 noise_estimate, and the row of each drawn leaf alone. All figures come from one run, `bash
-.ci/run` (make test) in a fresh clone of commit 22c6dec, which gave SIGNOFF PASS for all six
-configurations. "Five leaves extracted" means bootswitch, caparray, holdamp, cmfb and bias
+.ci/run` (make test) in a fresh clone of commit 0c7fb97, which gave SIGNOFF PASS for all six
+configurations and ended "93 passed, 0 failed". "Five leaves extracted" means bootswitch, caparray, holdamp, cmfb and bias
 simulated from their layout (capacitance only), with phasegen and testmux as schematics and their
 estimated wire loads. A drawn leaf's own row runs with that leaf extracted and the other leaves
 as schematics. Units are those of the limit.
@@ -148,7 +155,7 @@ as schematics. Units are those of the limit.
 .. include:: results.rst
 
 The rows with samples were judged on five fixed-seed mismatch samples each: sfdr_mismatch gave
-106.9 to 107.1 dB at typ and droop 0.0041 to 0.0042 mV at ff_hot. The phase margins are the
+106.4 to 107.5 dB at typ and droop 0.0041 to 0.0044 mV at ff_hot. The phase margins are the
 worst of the 2 pF and 10 pF loads, always the 2 pF load. The bias settles within 1 % before the
 end of the 10 us supply ramp at every corner, so the startup figure is below 0.1 us. Four
 planted faults were caught in the same run: the bias without its start-up device (schematic and
@@ -161,17 +168,20 @@ west substrate ties fails the kit's deck on LU.b in the caparray configuration.
 
 The study of TID failures in SAR ADCs traced the failures to leakage across the NMOS top-plate
 switch, which it models as 1.5 MOhm. The tid bench is the function bench with that resistance
-across every NMOS that is off in hold and touches the signal path, which leaves the input
-switches and the CMFB's cmc refresh. The table below gives its figure beside the first cut
-(commit 46ae6fd), whose top-plate, test-reset, bottom-plate reset, output reset and sense-plate
-refresh switches were NMOS, on the same bench with the leak across each of them.
+across the input switches and the CMFB's cmc refresh, NMOS that are off in hold beside the
+signal. It does not yet count the test mux's NMOS on the outputs, which are off in every
+conversion hold too, and its input stays still through each hold. The table below gives its
+figure beside the design before the output-side wells were switched (commit 22c6dec) and the
+first cut (commit 46ae6fd), whose top-plate, test-reset, bottom-plate reset, output reset and
+sense-plate refresh switches were NMOS, on the same bench with the leak across each of them.
 
-===================================  ========  ========  =========================================
-design                               typ       ss_hot    run
-===================================  ========  ========  =========================================
-polder-hold, five leaves extracted   1.11 mV   1.88 mV   tid bench, the CI run of section 5.1
-first cut, schematic                 24.07 mV  23.30 mV  tid bench on 46ae6fd
-===================================  ========  ========  =========================================
+=====================================  ========  ========  =========================================
+design                                 typ       ss_hot    run
+=====================================  ========  ========  =========================================
+polder-hold, five leaves extracted     1.11 mV   1.15 mV   tid bench, the CI run of section 5.1
+wells on vcm, five leaves extracted    1.11 mV   1.88 mV   tid bench, the CI run of 22c6dec
+first cut, schematic                   24.07 mV  23.30 mV  tid bench on 46ae6fd
+=====================================  ========  ========  =========================================
 
 The error of the first cut is a gain error. Leaks across the summing-node switches lose charge
 while the summing nodes step up to 0.34 V off vcm in the first 45 ns of hold, and leaks on the
@@ -181,43 +191,51 @@ row tid_error holds the function row's 3.5 mV at typ and ss_hot.
 5.3 Device voltages
 -------------------
 
-The stress probe (make stress on the design of commit 22c6dec, benches/stress.sp with the probe
+The stress probe (make stress on the design of commit 0c7fb97, benches/stress.sp with the probe
 written by tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the
-fastest edges, driven by the sequencer through phasegen, with the input at full scale, both
-inputs at vss, both at vdda, and split to the two rails. It judges every sg13_hv device's gate
-against its channel (the larger of |vgs| and |vgd|) and its drain against its source, held to
-vdda (3.6 V). The probe names every device terminal, so it runs on schematics. The table below
-gives the worst device of each leaf.
+fastest edges, driven by the sequencer through phasegen. Seven conversions take the input at
+full scale, both inputs at vss, both at vdda, and split to the two rails, and the sequencer then
+enters a test-mode reset from track, leaves it into track and enters it again from hold. The
+probe judges every sg13_hv device's gate against its channel (the larger of |vgs| and |vgd|)
+and its drain against its source, held to vdda (3.6 V) with no transient allowance. It names
+every device terminal, so it runs on schematics. The table below gives the worst device of each
+leaf over the whole run.
 
-==========  ==================  ==================  ==================================================
+==========  ==================  ==================  ==========================================================
 leaf        gate to channel     drain to source     cause where over vdda
-==========  ==================  ==================  ==================================================
+==========  ==================  ==================  ==========================================================
 bootswitch  3.69 V (xmn2)       3.76 V (xmn1)       clock feedthrough onto pg and x on the phase edges
 caparray    5.24 V (xmztn)      2.82 V (xmtn)       summing node at -1.63 V with both inputs at vdda
-phasegen    4.80 V (xmf7)       4.88 V (xmf8)       p2's edges couple the slow pair's weak nodes past the rails
+phasegen    4.80 V (xmf7)       4.99 V (xmf4)       slow pairs pulled past the rails by the latch gates' drains
 holdamp     2.80 V (xmsu)       3.43 V (xmp0)
-cmfb        3.63 V (xmhnp)      1.21 V (xmrsn)      outputs overshoot vdda in overrange
+cmfb        3.96 V (xmhpp)      2.43 V (xmwcn)      sense plates unclamped in overrange, sensn at -0.35 V
 bias        3.60 V (xms3)       3.59 V (xms3)
-testmux     3.64 V (xmpn)       2.06 V (xmnn)       outputs overshoot vdda in overrange
-==========  ==================  ==================  ==================================================
+testmux     3.71 V (xmpn)       2.12 V (xmnn)       outputs about 0.1 V below vss at the end of an overrange hold
+==========  ==================  ==================  ==========================================================
 
-The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate on the boosted node over a bulk
-on vss, so their gate-to-bulk reaches 7.02 V (xms), and the boosted node's junctions (xmgd1's
-drain on g, the n-wells of xmc and xmpg on bt) reach 7.02 V against the substrate. These are
-printed and not limited, as in every bootstrapped switch. With both inputs at vdda the sampled
-common mode lies 2.4 V above vcm, so in hold the summing nodes sit near vcm - 2.4 V. Only PMOS
-touch them and none clamps them below vss, so the off PMOS there (gate at vdda) see 5.24 V.
-Every leaf over vdda stands in signoff/pending.
+Below the worst device of a leaf, a per-device listing of the same bench on the switched wells of
+commit ab9db0b (whose caparray and cmfb this design keeps) reads caparray's flip PMOS xmfnp at 3.81
+V (a hold with both inputs at vss kicks a bottom plate to -0.16 V while p2b overshoots), its output
+reset xmrp 3.70 V, and the well switches to vdda 3.64 V, since po dips 42 mV below vss as it rises.
+In phasegen each slow 0.5u/2u pair drives a 10u or 6u latch gate, and when that device's drain
+falls its gate-drain capacitance pulls the pair's weak output about 1.3 V past the rail, worst at
+test-mode reset entry. The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate on the
+boosted node over a bulk on vss, so their gate-to-bulk reaches 7.02 V (xms), and the boosted node's
+junctions (xmgd1's drain on g, the n-wells of xmc and xmpg on bt) reach 7.02 V against the
+substrate. These are printed and not limited, as in every bootstrapped switch. With both inputs at
+vdda the sampled common mode lies 2.4 V above vcm, so in hold the summing nodes sit near vcm - 2.4
+V. Only PMOS touch them and none clamps them below vss, so the off PMOS there (gate at vdda) see
+5.24 V. Every device over vdda stands in signoff/pending with the attempts made on it.
 
 5.4 Phases
 ----------
 
-The table below gives phasegen's timing into 0.5 pF loads at every corner (phasegen bench,
-`signoff sim` at each corner at commit 22c6dec, schematic; CI runs no bench without a row). The
-early edge is p1eb rising through 0.7 V, where the top-plate PMOS opens, since its source and
-n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the corners. The gaps are taken
-between half-supply crossings of p1, po and p2 and the early edge, and gap_2o_reset is the gap
-from p2 to po where a test-mode reset begins in hold.
+The table below gives phasegen's timing into 0.5 pF loads at every corner (phasegen bench, `signoff
+sim` at each corner at commit 22c6dec, whose phasegen this design keeps, schematic; CI runs no
+bench without a row). The early edge is p1eb rising through 0.7 V, where the top-plate PMOS opens,
+since its source and n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the corners. The
+gaps are taken between half-supply crossings of p1, po and p2 and the early edge, and gap_2o_reset
+is the gap from p2 to po where a test-mode reset begins in hold.
 
 =======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
 corner   lead_p1e (ns)  gap_12 (ns)  gap_o2 (ns)  gap_21 (ns)  gap_2o (ns)  gap_2e (ns)  gap_2o_reset (ns)  edge_max (ns)
@@ -233,7 +251,8 @@ The gaps are set by a slow inverter pair in each of the latch's two feedbacks. A
 spreads about 2.5 times from ff_cold to ss_hot, so the gaps miss the block's 2 to 4 ns target
 at both ends, as signoff/pending states, while no phases overlap. An rppd into a cap_cmim met
 the target but left operating points of the whole circuit unsolvable in ngspice (design
-failures, phase gaps).
+failures, phase gaps). Starved delay stages into a 250 fF cap_cmim gave 1.77 to 4.56 ns and also
+left operating points unsolvable (design failures, starved delay stages).
 
 5.5 Reset from the railed state
 -------------------------------
@@ -279,7 +298,8 @@ Each block's shortest bench was also run once, outside CI, at the crossings of t
 specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives skewed
 against the transistors), on the schematic, by make crossings on the design of commit 22c6dec.
 doc/corners.rst lists the figures. Every figure meets its limit, target or window there, and
-phasegen's gaps lie between 2.12 and 3.93 ns.
+phasegen's gaps lie between 2.12 and 3.93 ns. They have not been rerun since the output-side n-wells
+were switched, so the caparray and cmfb of section 5.1 are not covered there.
 
 5.8 CI time
 -----------
@@ -311,8 +331,8 @@ leaves extracted). The project row noise_estimate holds the total to the budget'
 corner   track (uV rms)  hold (uV rms)  total (uV rms)
 =======  ==============  =============  ==============
 typ      88.8            90.5           126.8
-ss_cold  74.8            75.8           106.5
-ss_hot   97.8            99.2           139.3
+ss_cold  74.8            75.9           106.5
+ss_hot   97.8            99.3           139.4
 ff_cold  82.1            84.2           117.6
 ff_hot   107.4           110.2          153.9
 =======  ==============  =============  ==============
@@ -430,9 +450,9 @@ The table below gives the parameters and the figure at the three corners of the 
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
 corner   Cs (fF)  branch (fF)  slew (V/us)  tau (ns)  offset (uV)  gain error (ppm)  droop (uV/us)  match_ratio
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
-typ      1003.4   1.758        4.44         30.4      -15.1        -146              0.025          0.098
-ss_cold  1102.2   1.932        3.38         33.3      -8.9         -142              0.062          0.082
-ff_cold  904.1    1.583        4.65         25.3      -23.1        -156              0.025          0.120
+typ      1003.4   1.758        4.47         30.3      -15.5        -146              0.021          0.107
+ss_cold  1102.2   1.932        3.40         33.3      -9.4         -142              0.063          0.084
+ff_cold  904.1    1.583        4.68         25.3      -24.0        -155              0.017          0.132
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
 
 The six reads at typ are given below, transistors against model.
@@ -440,15 +460,15 @@ The six reads at typ are given below, transistors against model.
 ======  =======  ==============  =========  =====
 level   th       transistors     model      ratio
 ======  =======  ==============  =========  =====
-+0.9 V  0.8 us   -1.6321 mV      -1.6446    0.077
-+0.9 V  3.2 us   -2.5819 mV      -2.5639    0.070
-+0.9 V  12.8 us  -3.4770 mV      -3.4533    0.068
--0.9 V  0.8 us   +1.5988 mV      +1.6144    0.098
--0.9 V  3.2 us   +2.5487 mV      +2.5339    0.058
--0.9 V  12.8 us  +3.4440 mV      +3.4237    0.059
++0.9 V  0.8 us   -1.6311 mV      -1.6446    0.083
++0.9 V  3.2 us   -2.5808 mV      -2.5640    0.065
++0.9 V  12.8 us  -3.4760 mV      -3.4534    0.065
+-0.9 V  0.8 us   +1.5965 mV      +1.6136    0.107
+-0.9 V  3.2 us   +2.5463 mV      +2.5331    0.052
+-0.9 V  12.8 us  +3.4414 mV      +3.4229    0.054
 ======  =======  ==============  =========  =====
 
-The largest departure is the read at -0.9 V and 0.8 us (ratio 0.098). Settling is complete long
+The largest departure is the read at -0.9 V and 0.8 us (ratio 0.107). Settling is complete long
 before the first read at 0.8 us, so slew and tau do not enter the figure.
 
 9 Sequencer
@@ -520,9 +540,9 @@ with every terminal on one net are dropped) and its wiring capacitance (the CI r
 leaf        size               area        devices  wiring capacitance
 ==========  =================  ==========  =======  ===================
 bootswitch  96.4 x 29.2 um     2815 um2    13       127 fF
-caparray    112.0 x 120.5 um   13496 um2   36       430 fF
+caparray    112.0 x 122.1 um   13675 um2   40       469 fF
 holdamp     103.0 x 132.0 um   13601 um2   27       865 fF
-cmfb        68.0 x 96.1 um     6536 um2    11       160 fF
+cmfb        72.0 x 96.1 um     6921 um2    15       185 fF
 bias        142.1 x 68.0 um    9659 um2    9        413 fF
 ==========  =================  ==========  =======  ===================
 
@@ -534,12 +554,14 @@ leaf        matching
 bootswitch  one switch, NMOS in one substrate-tie ring, each PMOS in a well ring of its own
 caparray    eight 250 fF units common-centroid (p n n p over n p p n) in a ring of sixteen dummies on
             vss, top plates north on TopMetal2, bottom plates south on Metal4, the n side's switches
-            mirrored from the p side's, PMOS on the summing nodes and outputs in n-wells on vcm
+            mirrored from the p side's, PMOS on the summing nodes in n-wells on vcm, the output
+            reset in switched n-wells with their two switches beside the axis
 holdamp     input pair interdigitated ABBAABBA with end dummies in an n-well on tail, folding sinks,
             cascodes and PMOS sources and cascodes ABBA with their twins, bias mirrors beside the
             devices they feed, each differential rail flanked on both sides
 cmfb        four sense units common-centroid (p n over n p) in a ring of twelve dummies, refresh and
-            hold switches mirrored about the axis, sense plates within 0.02 fF of each other
+            hold switches mirrored about the axis, the sense refresh in switched n-wells with their
+            switches beside it, sense plates within 0.02 fF of each other
 bias        xmn1 among xmn2 (B A B A A B A B) with end dummies, the three PMOS mirrors 1 2 3 3 2 1
             with end dummies, rppd with a dummy strip each side
 ==========  ==========================================================================================

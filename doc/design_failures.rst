@@ -192,8 +192,52 @@ come from the schematic at the typical corner unless a note says otherwise.
    * - Hot-corner distortion from the output-side PMOS
      - Moving the output reset and the CMFB sense refresh to PMOS in n-wells on vcm took the TID
        leak off the output, but their drain junctions forward-bias by up to 0.45 V at full
-       scale. At 125 C that leak cost sfdr 107 to 71 dB and function 1.11 to 1.89 mV (final CI
-       run). A 10u output reset gives 1.38 mV and a sense refresh with its n-well on vdda 1.25 mV,
-       against 1.60 mV as built (function bench, ss_hot, schematic).
-     - Not fixed yet; the rows hold and the item stands in signoff/pending.
-
+       scale. At 125 C that leak cost sfdr 107 to 71 dB and function 1.11 to 1.89 mV (CI run of
+       22c6dec). A 10u output reset gives 1.38 mV and a sense refresh with its n-well on vdda
+       1.25 mV, against 1.60 mV as built (function bench, ss_hot, schematic), and that sense
+       refresh reads 16.3 MOhm at ss_cold, too slow for the track.
+     - Each of the four n-wells is switched, on vcm while po is high and on vdda in hold:
+       function at ss_hot 1.19 mV (schematic) and sfdr at ss_hot 95.7 dB against 75.8 dB
+       (sfdr bench, schematic, alone).
+   * - NMOS well switch to vcm over vdda
+     - The first well switch to vcm was a 2u NMOS gated by po. In hold its gate sits at 0 V and
+       its drain on the well at vdda, and the stress probe read 3.624 V gate to channel at
+       ff_cold.
+     - The switch to vcm is a 2u/0.45u PMOS in the well that it switches, gated by pob (2.46 V
+       in the probe). It also puts no N+ area beside the outputs.
+   * - Overrange swing without the output-side junctions
+     - With the wells on vdda in hold, no junction clamps the outputs and the sense plates near
+       vcm + 0.6 V any longer. In overrange the sense plates reach 2.99 V in hold and sensn dips
+       to -0.35 V at the start of track, so cmfb's hold PMOS xmhnp reads 3.96 V in the stress
+       probe (3.64 V before), and the outputs dip to -108 mV at the end of hold.
+     - Not fixed. The sense refresh at 1u and 12u, xmrc at 8u and an NMOS well switch were run
+       (3.89 to 4.04 V, make stress, ff_cold, schematic), and the item stands in
+       signoff/pending.
+   * - Starved delay stages without an operating point
+     - phasegen's slow pairs were rebuilt as starved delay stages, so that no weak node carries
+       a latch gate. Long devices at the rails with 7u cap_cmim left the stress bench without
+       an operating point, and nodesets that mended it broke the tan d bench at ss_cold. Long
+       devices gated by the input solved, but their stack node was kicked to about -2.1 V (xmf2
+       at 5.72 V). Long devices between a three-unit inverter and a 250 fF cap_cmim, with a
+       buffer into the latch, took phasegen's worst device from 4.99 V to 4.24 V (make stress,
+       ff_cold, schematic), but in CI (commit 7662230) the operating point failed in seven runs
+       (function at ff_cold, settle at ss_cold and ff_cold, tand at ss_cold, the model bench at
+       ss_cold and ff_cold, hold at ss_cold), each time after gmin and source stepping. The
+       same stages with MOS gate capacitors in place of the cap_cmim still failed the hold
+       bench at ss_cold.
+     - Not kept. phasegen keeps its slow pairs, and the item stands in signoff/pending with
+       these attempts.
+   * - Step control tightened by the sequencer's XSPICE devices
+     - ngspice reduces trtol from 7 to 1 once a circuit holds XSPICE devices (its log reads
+       "Reducing trtol to 1 for xspice 'A' devices"), so the function bench at ss_hot took
+       16,413 accepted time points where 11,108 hold its figure within 10 uV.
+     - signoff/spice.toml sets xtrtol to 7, the usual trtol, and the figures stay within the
+       solver's floor (datasheet, CI time).
+   * - Joined fingers lost the model bench's operating point
+     - The whole circuit first simulated each drawn leaf with its parallel fingers joined into
+       one device (half the device evaluations, function at ss_hot 70.6 s to 37.3 s of CPU
+       with the figure within 10 uV). With the switched wells in place, the model bench's hold
+       run at ss_cold found no operating point on the joined netlists, with or without its
+       absorption branches and with nodesets on the wells, outputs and summing nodes, while
+       Magic's own netlists and the schematic solved (model bench, ss_cold).
+     - The drawn leaves are simulated as Magic extracts them.

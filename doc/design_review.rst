@@ -15,11 +15,13 @@ circuit, its benches and its waveforms were then read at the typical corner, whi
 and the layout step was read against the netlists and the kit's Magic generators before it was
 drawn, which gave V7 to V11. Once every row of the specification stood, the finished design was
 reviewed again with runs on copies of the project (W1 to W8), and the changed plan was read once
-more against the netlists (P1 to P4). Building the changes gave D1 to D5. Each finding is listed
-with its failing case, severity, fix and the test or run that covers it.
-Figures in the failing cases of R1 to S3 are the reviewers' hand calculations, those of V1 to
-W8 and D1 to D5 come from the runs named there, and figures in the last column come from the
-named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their
+more against the netlists (P1 to P4). Building the changes gave D1 to D5. The design with its
+five drawn leaves was then reviewed with runs on copies (E1 to E5), and its changed plan read by
+hand (Q1 to Q4), with a row for CI's time (C1). Each finding is listed with its failing case,
+severity, fix and the test or run that covers it. Figures in the failing cases of R1 to S3 and
+Q1 to Q4 are the reviewers' hand calculations or the runs that they name, those of V1 to W8, D1
+to D5, E1 to E5 and C1 come from the runs named there, and figures in the last column come from
+the named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their
 layout and the other blocks as schematics, "five leaves extracted" one with bootswitch,
 caparray, holdamp, cmfb and bias extracted and phasegen and testmux as schematics. "The final
 CI run" is the run that the datasheet's section 5 names.
@@ -371,8 +373,77 @@ The table below lists every finding.
        ss_hot (schematic): 1.60 mV as built, 1.38 mV with the output reset at 10u instead of
        60u, 1.25 mV with the sense refresh's n-well on vdda.
      - medium
-     - Open. The rows hold (sfdr at least 64 dB, function 3.5 mV), but the switch budget of
-       -78 dBc is missed at the hot corners. A smaller output reset and a sense refresh in an
-       n-well on vdda, checked for refresh speed at ss_cold, are the next attempt.
-     - sfdr and function rows in the final CI run; signoff/pending row hot-junction-distortion
-
+     - The n-wells of the output reset and the sense refresh are switched (E1).
+     - sfdr and function rows in the final CI run (E1)
+   * - E1
+     - The output reset (xmrp, xmrn) and the CMFB sense refresh (xmrsp, xmrsn) sit in n-wells on
+       vcm while their drains follow the outputs, so full scale forward-biases them by 0.45 V:
+       sfdr 71.26 dB at ss_hot and 71.51 dB at ff_hot against 107 dB elsewhere (CI run of
+       22c6dec). A sense refresh with its n-well on vdda reads 16.3 MOhm at ss_cold.
+     - serious
+     - Each of the four n-wells is switched by two 2u PMOS of its own: to vcm through a PMOS in
+       the well, gated by pob, and to vdda through a PMOS gated by po. caparray gains the port
+       po, and caparray and cmfb are redrawn with the wells apart. The wells' junctions to the
+       substrate, which neither the model nor the extraction carries, are estimated at 45 fF
+       and 30 fF in th_analog and the hold bench.
+     - final CI run: sfdr 96.30 dB at ss_hot and 94.78 dB at ff_hot, function
+       1.15 mV at ss_hot; sfdr bench at ss_hot, schematic: 95.7 dB against 75.8 dB; at
+       ss_cold (function bench, schematic) the wells reach vcm within 1 mV 20 ns into track and
+       the outputs end track 0.1 mV from vcm as before, function 1.1457 mV against 1.1451 mV;
+       caparray and cmfb configurations (DRC, LVS, hold_error and pm_cm)
+   * - E3
+     - phasegen's slow 0.5u/2u pairs drive the latch's 10u and 6u gates, so p2_d reaches
+       -1.28 V at every track-to-hold edge and po_d -1.39 V at test-mode reset entry (4.88 V on
+       xmf8, 4.99 V on xmf4, ff_cold), a mode that the stress probe never ran.
+     - serious
+     - The stress probe runs the test-mode reset's entry and exit after its conversion holds.
+       Starved delay stages with a capacitor to vss and a buffer into the latch were built three
+       ways, and the best (4.24 V) left seven operating points of CI unsolvable (design
+       failures), so phasegen keeps its slow pairs and the item stands open.
+     - make stress (ff_cold, schematic, commit 0c7fb97): phasegen's worst device 4.99 V (xmf4) at test-mode reset entry and 4.88 V (xmf8) in conversion; signoff/pending row device-overstress
+   * - E5
+     - The project stated that only PMOS touch the held charge and the output, that the tid
+       bench covers every NMOS off in hold, and wrong causes for the stress of phasegen, cmfb
+       and testmux, for the overrange row and for po's delay.
+     - minor
+     - README, datasheet sections 1, 5.2 and 5.3, benches/tid.sp, the comments of the rows
+       tid_error and overrange_recovery, and phasegen's comment on po are corrected.
+     - read against the netlists and the stress probe's table (datasheet, section 5.3)
+   * - Q1
+     - A unit inverter after each slow pair still leaves p2_f at 3.93 V, and the plan's target
+       for phasegen (no node beyond the rails by more than a junction drop) passed it.
+     - serious
+     - phasegen's bench prints its own devices' worst gate-to-channel and drain-to-source
+       voltages against vdda, in conversion and through two resets, from a probe that
+       tools/stress_gen.tcl writes (benches/stress_phasegen.inc). The starved stages of E3
+       were judged by it.
+     - phasegen bench at ff_cold (schematic, commit 0c7fb97): 4.88 V (xmf8) in conversion and
+       4.99 V (xmf4) through the resets; with the starved stages (commit 7662230) 4.23 V, on
+       the level shifters' loads; signoff/pending row device-overstress
+   * - Q2
+     - With the inputs split to the rails the outputs dip below vss while p2b and ptmb sit at
+       vdda (cmfb's xmhnp, the mux's xmpn, caparray's xmfnp), and the new well switches hold
+       vdda gate to drain through every hold.
+     - medium
+     - The well switch to vcm is a PMOS, 2.46 V against 3.62 V for the NMOS first drawn. The
+       other devices are listed with their attempts.
+     - make stress (ff_cold, schematic, commit 0c7fb97): cmfb 3.96 V (xmhpp), testmux 3.71 V (xmpn), the well switches to vdda 3.64 V (xmwsp), and in a per-device listing of the same bench at ab9db0b xmfnp 3.81 V and xmrp 3.70 V; signoff/pending row device-overstress
+   * - Q4
+     - At CI's reltol 1e-4 a held value can move by about 90 uV, a floor near 77 dB, so CI
+       cannot show the switches' -78 dBc budget at the hot corners.
+     - medium
+     - make sfdr-precise runs sfdr at ss_hot, ff_hot and typ with two mismatch samples at
+       reltol 1e-5 (signoff/spice.toml's variable reltol, set with -D), each in its own folder.
+     - make sfdr-precise (@@PRECISE_RUN@@): @@PRECISE_FIGURES@@
+   * - C1
+     - CI took 43.5 minutes and 19,490 s of user CPU (CI run of ec136d7). A whole-circuit run
+       spent about 2,000 time points a microsecond, a third of them because ngspice drops trtol
+       to 1 beside XSPICE devices.
+     - serious
+     - xtrtol 7 restores the usual trtol, and the whole-circuit transients bound the step at
+       10 ns between their edges. Every figure stays within the solver's floor at its row's
+       tightest corner (datasheet, CI time). Joining the extracted leaves' parallel fingers
+       halved the CPU again but lost an operating point, and was not kept (design failures).
+     - function at ss_hot: 119.0 s to 70.6 s of CPU, 1.8921 to 1.8924 mV (the deck run alone,
+       five leaves extracted, before and after); final CI run: 23 min 0 s of wall time and 10,094 s of
+       user CPU

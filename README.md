@@ -33,43 +33,43 @@ from their extracted layout.
 The table below gives each row of the specification and of the project at the typical corner
 and at its worst corner, with every drawn leaf extracted (capacitance only) and phasegen and
 testmux as schematics. All figures come from `bash .ci/run` in a fresh clone of commit
-22c6dec, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
+0c7fb97, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
 every row at every corner.
 
 | row | limit | typ | worst | where |
 |---|---|---|---|---|
 | function_typ | <= 3.5 mV | 1.11 | 1.11 | typ |
-| function | <= 3.5 mV | 1.11 | 1.89 | ss_hot |
+| function | <= 3.5 mV | 1.11 | 1.17 | ff_hot |
 | settle | <= 0.8 mV | 0.161 | 0.162 | ss_cold |
-| sfdr | >= 64 dB | 107.0 | 71.26 | ss_hot |
-| sfdr_mismatch | >= 64 dB | 106.9 | 106.9 | typ sample 2 |
-| sfdr_typ (stretch) | >= 70 dB | 107.0 | 107.0 | typ |
-| droop | <= 0.5 mV | - | 0.0042 | ff_hot sample 1 |
-| tand | <= 20 % | 0.743 | 0.944 | ss_cold |
-| tand_hot (stretch) | <= 20 % | - | 0.52 | ff_hot |
-| pm_diff | >= 55 deg | 82.22 | 81.50 | ff_cold cload=2p |
+| sfdr | >= 64 dB | 108.1 | 94.78 | ff_hot |
+| sfdr_mismatch | >= 64 dB | 106.3 | 106.3 | typ sample 5 |
+| sfdr_typ (stretch) | >= 70 dB | 108.1 | 108.1 | typ |
+| droop | <= 0.5 mV | - | 0.0044 | ff_hot sample 1 |
+| tand | <= 20 % | 0.737 | 0.944 | ss_cold |
+| tand_hot (stretch) | <= 20 % | - | 0.833 | ss_hot |
+| pm_diff | >= 55 deg | 82.21 | 81.49 | ff_cold cload=2p |
 | pm_cm | >= 55 deg | 85.71 | 85.49 | ss_cold cload=2p |
 | startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
-| power | <= 2.5 mW | 0.754 | 0.754 | typ |
-| model | <= 1.0 | 0.0978 | 0.12 | ff_cold |
+| power | <= 2.5 mW | 0.755 | 0.755 | typ |
+| model | <= 1.0 | 0.107 | 0.132 | ff_cold |
 | logic | <= 0 | 0 | 0 | typ |
 | flow_slack_slow | >= 0 ns | 0.391 | 0.391 | typ |
 | flow_slack_fast | >= 0 ns | 0.132 | 0.132 | typ |
 | flow_violations | <= 0 | 0 | 0 | typ |
-| sar_capture | <= 3.5 mV | 1.01 | 1.58 | ff_hot |
-| reset_exit | <= 330 mV | 4.04 | 5.31 | ff_hot |
-| overrange_recovery | <= 3.5 mV | 1.67 | 2.47 | ff_hot |
-| tid_error | <= 3.5 mV | 1.11 | 1.88 | ss_hot |
+| sar_capture | <= 3.5 mV | 1.02 | 1.02 | typ |
+| reset_exit | <= 330 mV | 3.76 | 4.93 | ff_hot |
+| overrange_recovery | <= 3.5 mV | 1.71 | 1.83 | ff_hot |
+| tid_error | <= 3.5 mV | 1.11 | 1.15 | ss_hot |
 | noise_estimate | <= 200 uV | 126.8 | 153.9 | ff_hot |
-| bootswitch: hold_error | <= 3.5 mV | 0.873 | 1.36 | ff_hot |
-| caparray: hold_error | <= 3.5 mV | 0.882 | 1.70 | ff_hot |
-| holdamp: pm_diff | >= 55 deg | 81.39 | 80.54 | ff_cold cload=2p |
-| cmfb: pm_cm | >= 55 deg | 85.88 | 85.65 | ss_cold cload=2p |
+| bootswitch: hold_error | <= 3.5 mV | 0.873 | 0.958 | ff_hot |
+| caparray: hold_error | <= 3.5 mV | 0.882 | 0.965 | ff_hot |
+| holdamp: pm_diff | >= 55 deg | 81.38 | 80.52 | ff_cold cload=2p |
+| cmfb: pm_cm | >= 55 deg | 85.87 | 85.65 | ss_cold cload=2p |
 | bias: startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
 
-Every row holds its limit. sfdr is about 71 dB at the two hot corners against 107 dB elsewhere,
-from junction leakage of the PMOS switches on the output side at 125 C, which signoff/pending
-lists with the other open design targets.
+Every row holds its limit. The items still open (device stress in overrange and in phasegen,
+phasegen's gap window, the summing nodes with both inputs at vdda) are listed in
+signoff/pending, which CI prints.
 
 ## 3 Set-up and test
 
@@ -90,6 +90,7 @@ make logic                        # sequencer testbench, reset test and the Open
 make layout                       # draws the five leaves into build/layout
 make check-nets                   # extracts the drawn leaves and checks the nets that benches name inside them
 make stress                       # every device's voltages in the whole circuit at ff_cold
+make sfdr-precise                 # sfdr at ss_hot, ff_hot and typ with two mismatch samples, at reltol 1e-5
 make reset-rail                   # the test-mode reset from railed outputs with an offset planted in a copy
 make crossings                    # block benches at the crossings of the ranges, into doc/corners.rst
 make plots                        # the datasheet's plots, into doc/
