@@ -233,7 +233,7 @@ logic:
 # -----------------------------------------------------------------------------
 # Datasheet plots, outside CI
 # -----------------------------------------------------------------------------
-# One sfdr run at ff_hot (about 6 minutes of CPU) beside the settle sequence at every corner.
+# One sfdr run at ff_hot (about 10 minutes of CPU) beside the settle sequence at every corner.
 PLOTS_OUT ?= $(BUILD)/plots
 
 .PHONY: plots

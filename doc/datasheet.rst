@@ -257,36 +257,32 @@ left operating points unsolvable (design failures, starved delay stages).
 5.5 Reset from the railed state
 -------------------------------
 
-make reset-rail (at commit 22c6dec) runs the tan d bench at ss_cold on a copy of the tree with
+make reset-rail (at commit 0c7fb97) runs the tan d bench at ss_cold on a copy of the tree with
 about 1 mV of offset planted in the hold amplifier (one folding sink 1 % narrow), every output
-forced to 2.87 V at the start and a 20 us reset, beside the unpatched tree (schematic). At the
-end of the reset the outputs sit at 1.19989 V and 1.19998 V and cmc at its refresh level of
-0.888 V, and the fitted tan d is 1.2312 % against 1.2313 % unpatched. Before po, with both loops
-open through the reset, the same offset and a 20 us reset left the outputs at 2.869 V and 2.873
-V (design review, W1).
+forced to 2.87 V at the start and a 20 us reset, beside the unpatched tree (schematic). At the end
+of the reset the outputs sit at 1.1999 V and 1.2000 V and cmc at its refresh level of 0.8875 V, and
+the fitted tan d is 1.2475 % from the bench value against 1.2258 % unpatched. Before po, with both
+loops open through the reset, the same offset and a 20 us reset left the outputs at 2.869 V and
+2.873 V (design review, W1).
 
 5.6 Plots
 ---------
 
 The plot below shows the held differential output after a full-scale rising step at ss_cold, the
-corner where the settle row is worst (161.5 uV), as its deviation from the value at 500 ns with
-the 0.8 mV band from 400 ns (make plots at commit 22c6dec, five leaves extracted). The tail
-after 120 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening
-its switch.
+corner where the settle row is worst (161.5 uV), as its deviation from the value at 500 ns with the
+0.8 mV band from 400 ns (make plots at commit 0c7fb97, five leaves extracted). The tail after 120
+ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its switch.
 
 .. image:: settling.png
    :alt: held output deviation after a full-scale step, ss_cold
 
-The plot below shows the spectrum of the 64 coherent held samples at ff_hot (71.51 dB, make
-plots at commit 22c6dec, five leaves extracted). Both hot corners give about 71 dB, with the
-aliased odd harmonics (bins 29, 27, 25) as the worst spurs, against 107 dB at typ and the cold
-corners. At 125 C the drain junctions of the PMOS that follow the outputs (the output reset and
-the CMFB sense refresh, n-wells on vcm) leak when full scale forward-biases them by up to 0.45
-V. The row holds, and the item stands in signoff/pending (design review, D5). The figures are
-taken at reltol 1e-4, which CI keeps because reltol 1e-5 doubles the CPU time. At reltol 1e-4 a
-held value can move by about 90 uV, which puts a numerical floor near 77 dB under the figure (an
-earlier schematic design gave 77.4 dB in one mismatch sample at reltol 1e-4 and 99.4 to 107.0 dB
-over the same five samples at reltol 1e-5).
+The plot below shows the spectrum of the 64 coherent held samples at ff_hot, the corner where the
+sfdr row is worst (94.78 dB, make plots at commit 0c7fb97, five leaves extracted), with the aliased
+third harmonic at bin 29 as the worst spur. With the n-wells of the output reset and the sense
+refresh on vcm the hot corners gave about 71 dB (CI run of 22c6dec), from their drain junctions
+forward-biased by full scale. The figures are taken at reltol 1e-4, which puts a numerical floor
+near 77 dB under them, since a held value can move by about 90 uV. Section 5.9 gives the same bench
+at reltol 1e-5.
 
 .. image:: spectrum.png
    :alt: spectrum of 64 held samples at ff_hot
@@ -304,10 +300,90 @@ were switched, so the caparray and cmfb of section 5.1 are not covered there.
 5.8 CI time
 -----------
 
-The CI run of section 5.1 took 50 min 1 s of wall time and 22635 s of user CPU on 8 cores,
-against the ceiling of 60 minutes. Its longest bench is sfdr, about 1320 s of CPU for one run
-with the five leaves extracted (typ, timed beside its five mismatch samples before the three new
-layout keys went in), against 791 s with the core alone extracted.
+The CI run of section 5.1 took 23 min 0 s of wall time and 10,094 s of user CPU (62 s of
+system time) on 8 cores, against 43 min 31 s and 19,490 s for the design before the output-side
+wells were switched (CI run of commit ec136d7) and against the ceiling of 60 minutes.
+
+Two solver settings make the cut, both chosen from ngspice's own accounting (rusage all after
+each whole-circuit transient). ngspice lowers trtol from 7 to 1 for the whole circuit once it
+holds an XSPICE device (the sequencer's bridges and d_cosim), so signoff/spice.toml sets xtrtol
+back to 7. Each whole-circuit transient also bounds its step at 10 ns, so the time points are
+spent on the edges. In the function bench at ss_hot about 70 % of the remaining points sit on
+the circuit's own phase and SAR edges and about 18 % on the 1 ns edges of the 10 MHz sequencer
+clock, with 3.3 Newton iterations a point and 83 % of the time in device load, so no more can be
+taken without slower source edges or looser tolerances. Each bench keeps its full length.
+
+The table below gives each row at the corner where it is tightest, before and after the two
+settings, on the design of section 5.1. "Before" is `signoff sim` of a copy of commit 0c7fb97
+without them, and "after" is `signoff sim` at that commit (function, sfdr, droop) or the CI run
+(the others), five leaves extracted, no mismatch. CPU is the user time of each simulation while
+other runs shared the cores. Every figure moves by less than the solver's floor of about 90 uV
+on a held value (near 77 dB for sfdr).
+
+===========  =======  ============  ============  ===============  ==========================
+row          corner   before        after         CPU (s)          time points
+===========  =======  ============  ============  ===============  ==========================
+function     ss_hot   1.1513 mV     1.1518 mV     138.9 to 84.0    20,516 to 10,577
+sar_capture  ss_hot   0.8035 mV     0.8116 mV     same run
+tid_error    ss_hot   1.1495 mV     1.1499 mV     135.3 before
+sfdr         ss_hot   96.24 dB      96.30 dB      1104.1 to 609.0
+settle       ss_cold  0.1615 mV     0.1615 mV     72.6 before
+tand         ss_cold  0.9389 %      0.9443 %      166.7 before
+reset_exit   ss_cold  2.689 mV      2.685 mV      same run
+droop        ff_hot   0.0042 mV     0.0041 mV     20.1 to 13.2     2,278 to 1,097
+overrange    ff_hot   1.8313 mV     1.8315 mV     113.1 before
+===========  =======  ============  ============  ===============  ==========================
+
+The table below gives each whole-circuit bench of the CI run with ngspice's own figures, summed
+over its runs (corners and mismatch samples). This ngspice build times an analysis by the clock,
+so under CI's load of about 20 simultaneous runs on 8 cores the analysis time exceeds the CPU
+that the run used. The 10,094 s of user CPU include every bench of the six configurations, the
+four planted faults, the layout, extraction and the flow.
+
+==========  ====  =================  ===============  ===============
+bench       runs  analysis time (s)  accepted points  rejected points
+==========  ====  =================  ===============  ===============
+sfdr        10    10,903             711,374          210,079
+function    5     944                43,421           12,449
+tand        5     728                27,172           2,660
+settle      5     432                16,912           4,750
+overrange   5     425                32,884           9,504
+power       1     176                11,663           3,298
+tid         2     168                16,953           4,883
+droop       5     83                 4,796            768
+model       3     601                20,176           2,914
+==========  ====  =================  ===============  ===============
+
+The model row counts the tan d deck that the model bench runs at its three corners, not its
+block runs. Joining the extracted leaves' parallel fingers into one device each halved every
+whole-circuit run once more, but lost the model bench's operating point at ss_cold and was not
+kept (design failures).
+
+5.9 SFDR at reltol 1e-5
+-----------------------
+
+make sfdr-precise runs the sfdr bench outside CI at reltol 1e-5 (the variable reltol of
+signoff/spice.toml, set with -D) at ss_hot and ff_hot and at typ with two fixed-seed mismatch
+samples, five leaves extracted, so that the switches' budget of -78 dBc can be read above the
+numerical floor of CI's reltol 1e-4. The table below gives its figures at commit 0c7fb97 beside
+CI's.
+
+=====================  ==============  ==============
+run                    reltol 1e-5     reltol 1e-4 (CI)
+=====================  ==============  ==============
+ss_hot                 98.78 dB        96.30 dB
+ff_hot                 91.78 dB        94.78 dB
+typ, sample 1          102.06 dB       106.94 dB
+typ, sample 2          101.72 dB       107.18 dB
+typ, nominal           no figure       108.08 dB
+=====================  ==============  ==============
+
+Every figure lies above 78 dB, so the distortion of the whole path, and with it that of the
+switches, stays below their budget of -78 dBc at both hot corners with about 14 dB to spare. The
+nominal typ run found no operating point at reltol 1e-5 (gmin and source stepping and the transient
+start all failed), so the target ends in an error and the item stands in signoff/pending. At ff_hot
+the finer tolerance reads 3 dB below CI's figure, so CI's sfdr near 95 dB carries a few dB of
+numerical error.
 
 6 Noise
 =======
@@ -511,7 +587,7 @@ slew, cap, fanout     0         0
 ====================  ========  ========
 
 The routed sequencer has 0 routing markers, 0 antenna violations and 0 unrouted nets, 275 cells
-and 4596 um2 at 37 % utilisation. In the CI run the flow took 191 s of wall time and 131 s of
+and 4596 um2 at 37 % utilisation. In the CI run the flow took 160 s of wall time and 115 s of
 CPU on two threads, beside the other benches. The slack figures use the platform's nominal RC.
 The planted fault hold_count_short (the hold counter loaded one short) fails the row logic.
 

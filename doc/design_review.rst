@@ -434,7 +434,9 @@ The table below lists every finding.
      - medium
      - make sfdr-precise runs sfdr at ss_hot, ff_hot and typ with two mismatch samples at
        reltol 1e-5 (signoff/spice.toml's variable reltol, set with -D), each in its own folder.
-     - make sfdr-precise (@@PRECISE_RUN@@): @@PRECISE_FIGURES@@
+     - make sfdr-precise at commit 0c7fb97: 98.78 dB at ss_hot, 91.78 dB at ff_hot, 102.06 and
+       101.72 dB in the typ samples; the nominal typ run found no operating point at reltol
+       1e-5 (signoff/pending row sfdr-precise-typ)
    * - C1
      - CI took 43.5 minutes and 19,490 s of user CPU (CI run of ec136d7). A whole-circuit run
        spent about 2,000 time points a microsecond, a third of them because ngspice drops trtol
@@ -444,6 +446,7 @@ The table below lists every finding.
        10 ns between their edges. Every figure stays within the solver's floor at its row's
        tightest corner (datasheet, CI time). Joining the extracted leaves' parallel fingers
        halved the CPU again but lost an operating point, and was not kept (design failures).
-     - function at ss_hot: 119.0 s to 70.6 s of CPU, 1.8921 to 1.8924 mV (the deck run alone,
-       five leaves extracted, before and after); final CI run: 23 min 0 s of wall time and 10,094 s of
-       user CPU
+     - signoff sim at commit 0c7fb97 with and without the settings, five leaves extracted:
+       function at ss_hot 138.9 s to 84.0 s of CPU, 1.1513 to 1.1518 mV; sfdr at ss_hot
+       1104.1 s to 609.0 s, 96.24 to 96.30 dB (datasheet, CI time); final CI run: 23 min 0 s of
+       wall time and 10,094 s of user CPU

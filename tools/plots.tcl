@@ -26,7 +26,7 @@ proc fail {message} {
 # -----------------------------------------------------------------------------
 
 # The settle row is drawn where it is worst, so every corner runs. The sfdr row has been worst
-# at ff_hot, and one run takes about 6 minutes of CPU with five leaves extracted, so that corner
+# at ff_hot, and one run takes about 10 minutes of CPU with five leaves extracted, so that corner
 # alone runs.
 set settle_corners  {typ ss_cold ss_hot ff_cold ff_hot}
 set spectrum_corner ff_hot
