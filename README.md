@@ -68,8 +68,8 @@ every row at every corner.
 | bias: startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
 
 Every row holds its limit. The items still open (device stress in overrange and in phasegen,
-phasegen's gap window, the summing nodes with both inputs at vdda) are listed in
-signoff/pending, which CI prints.
+phasegen's gap window, the summing nodes with both inputs at vdda, the typical run of the sfdr
+target at reltol 1e-5) are listed in signoff/pending, which CI prints.
 
 ## 3 Set-up and test
 
