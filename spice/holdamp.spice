@@ -51,22 +51,26 @@ xmnc4  ncmref nc     ncc    vss    sg13_hv_nmos w=20u  l=1.5u ng=2
 * Input pair
 * -----------------------------------------------------------------------------
 
-* 100u/2u ng=20: 100 uA tail at 1 uA/sq, 0.96 V across it at ss_cold and 3.0 V
-xmp0   tail   pb     vdda   vdda   sg13_hv_pmos w=100u l=2u   ng=20
-* 80u/0.5u ng=8: 50 uA each, gm 0.64 mS for a 27 MHz loop at 2 pF
-xmp1p  foldp  inp    tail   tail   sg13_hv_pmos w=80u  l=0.5u ng=8
-xmp1n  foldn  inn    tail   tail   sg13_hv_pmos w=80u  l=0.5u ng=8
+* 240u/2u ng=24: 240 uA tail at 1 uA/sq, the most that the 350 uA budget leaves
+xmp0   tail   pb     vdda   vdda   sg13_hv_pmos w=240u l=2u   ng=24
+* The held output moves by every leak current times 1/(gm beta), so the pair
+* is sized for the largest gm beta per uA. Past 240u the gate capacitance on
+* the summing node takes back more beta than the width gives gm, and the
+* shortest channel gives the most gm for the least gate area.
+* 240u/0.4u ng=24: 120 uA each, 1/(gm beta) 1.06 kOhm at ss_hot against 2.39
+xmp1p  foldp  inp    tail   tail   sg13_hv_pmos w=240u l=0.4u ng=24
+xmp1n  foldn  inn    tail   tail   sg13_hv_pmos w=240u l=0.4u ng=24
 
 * -----------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 40u/3u ng=8: 40 uA fixed half of the 80 uA sink, long for output resistance
-xmn1p  foldp  ibias  vss    vss    sg13_hv_nmos w=40u  l=3u   ng=8
-xmn1n  foldn  ibias  vss    vss    sg13_hv_nmos w=40u  l=3u   ng=8
-* 40u/3u ng=8: 40 uA half under common-mode control
-xmn2p  foldp  cmc    vss    vss    sg13_hv_nmos w=40u  l=3u   ng=8
-xmn2n  foldn  cmc    vss    vss    sg13_hv_nmos w=40u  l=3u   ng=8
+* 75u/3u ng=10: 75 uA fixed half of the 150 uA sink, long for output resistance
+xmn1p  foldp  ibias  vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
+xmn1n  foldn  ibias  vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
+* 75u/3u ng=10: 75 uA half under common-mode control
+xmn2p  foldp  cmc    vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
+xmn2n  foldn  cmc    vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
 * 60u/1.5u ng=6: 30 uA, long enough for 74 dB with 0.75 V out at ss_hot
 xmn3p  outp   nc     foldp  vss    sg13_hv_nmos w=60u  l=1.5u ng=6
 xmn3n  outn   nc     foldn  vss    sg13_hv_nmos w=60u  l=1.5u ng=6
