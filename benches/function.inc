@@ -8,12 +8,24 @@
 * ----------------------------------------------------------------------------
 * Input levels
 * ----------------------------------------------------------------------------
-* Hold k starts at k us; its level (differential) is set 440 ns earlier, in track:
-* +0.9, -0.9, +0.45, -0.675, +0.8, -0.3, +0.6, -0.85 V.
-vsp vsp 0 pwl(0 1.65 1.56u 1.65 1.561u 0.75 2.56u 0.75 2.561u 1.425 3.56u 1.425 3.561u 0.8625
-+ 4.56u 0.8625 4.561u 1.6 5.56u 1.6 5.561u 1.05 6.56u 1.05 6.561u 1.5 7.56u 1.5 7.561u 0.775)
-vsn vsn 0 pwl(0 0.75 1.56u 0.75 1.561u 1.65 2.56u 1.65 2.561u 0.975 3.56u 0.975 3.561u 1.5375
-+ 4.56u 1.5375 4.561u 0.8 5.56u 0.8 5.561u 1.35 6.56u 1.35 6.561u 0.9 7.56u 0.9 7.561u 1.625)
+* Hold k starts at k us, and its level (differential) is applied next_level after hold k-1
+* starts: +0.9, -0.9, +0.45, -0.675, +0.8, -0.3, +0.6, -0.85 V. The deck sets next_level.
+vsp vsp 0 pwl(0 1.65
++ {1u+next_level} 1.65   {1.001u+next_level} 0.75
++ {2u+next_level} 0.75   {2.001u+next_level} 1.425
++ {3u+next_level} 1.425  {3.001u+next_level} 0.8625
++ {4u+next_level} 0.8625 {4.001u+next_level} 1.6
++ {5u+next_level} 1.6    {5.001u+next_level} 1.05
++ {6u+next_level} 1.05   {6.001u+next_level} 1.5
++ {7u+next_level} 1.5    {7.001u+next_level} 0.775)
+vsn vsn 0 pwl(0 0.75
++ {1u+next_level} 0.75   {1.001u+next_level} 1.65
++ {2u+next_level} 1.65   {2.001u+next_level} 0.975
++ {3u+next_level} 0.975  {3.001u+next_level} 1.5375
++ {4u+next_level} 1.5375 {4.001u+next_level} 0.8
++ {5u+next_level} 0.8    {5.001u+next_level} 1.35
++ {6u+next_level} 1.35   {6.001u+next_level} 0.9
++ {7u+next_level} 0.9    {7.001u+next_level} 1.625)
 
 * ----------------------------------------------------------------------------
 * Clocks and logic
@@ -44,6 +56,7 @@ vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
 vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
+vsarrb sarrstb_src 0 pulse(0 {vdd} 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn) v(xload.botp) v(xload.botn)

@@ -29,6 +29,7 @@ vsar   sar    0 {vdd}
 vsarb  sarb   0 0
 vsare  sare   0 {vdd}
 vsarr  sarrst 0 0
+vsarrb sarrstb 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Level +FS
@@ -45,7 +46,7 @@ rtmxpos  tmx_src tmx_pos 50
 
 xpos vdda 0 vddd vcm_pos vinp_pos vinn_pos outp_pos outn_pos atp_pos atn_pos
 + trk_pos rst_pos tmx_pos th_analog
-xloadpos vdda 0 vcm_pos outp_pos outn_pos sar sarb sare sarrst sarload
+xloadpos vdda 0 vcm_pos outp_pos outn_pos sar sarb sare sarrst sarrstb sarload
 ctppos atp_pos 0 10p
 ctnpos atn_pos 0 10p
 
@@ -71,7 +72,7 @@ rtmxneg  tmx_src tmx_neg 50
 
 xneg vdda 0 vddd vcm_neg vinp_neg vinn_neg outp_neg outn_neg atp_neg atn_neg
 + trk_neg rst_neg tmx_neg th_analog
-xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarload
+xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarrstb sarload
 ctpneg atp_neg 0 10p
 ctnneg atn_neg 0 10p
 

@@ -38,11 +38,12 @@ xtrack vdda 0 vddd vcm_trk vinp_trk vinn_trk outp_trk outn_trk atp_trk atn_trk
 + trk_trk rst_trk tmx_trk th_analog
 
 * SAR in its reset state, as through every track
-vsartrk  sar_trk    0 0
-vsarbtrk sarb_trk   0 {vdd}
-vsaretrk sare_trk   0 0
-vsarrtrk sarrst_trk 0 {vdd}
-xloadtrack vdda 0 vcm_trk outp_trk outn_trk sar_trk sarb_trk sare_trk sarrst_trk sarload
+vsartrk    sar_trk      0 0
+vsarbtrk   sarb_trk     0 {vdd}
+vsaretrk   sare_trk     0 0
+vsarrtrk   sarrst_trk   0 {vdd}
+vsarrbtrk  sarrstb_trk  0 0
+xloadtrack vdda 0 vcm_trk outp_trk outn_trk sar_trk sarb_trk sare_trk sarrst_trk sarrstb_trk sarload
 
 ctptrk atp_trk 0 10p
 ctntrk atn_trk 0 10p
@@ -81,11 +82,12 @@ xhold vdda 0 vddd vcm_hld vinp_hld vinn_hld outp_hld outn_hld atp_hld atn_hld
 + v(xhold.xphase.o3)=1 v(xhold.xphase.q1)=1 v(xhold.xphase.q2)=1
 
 * SAR sampling, as before its switch opens at 518 ns into hold
-vsarhld  sar_hld    0 {vdd}
-vsarbhld sarb_hld   0 0
-vsarehld sare_hld   0 {vdd}
-vsarrhld sarrst_hld 0 0
-xloadhold vdda 0 vcm_hld outp_hld outn_hld sar_hld sarb_hld sare_hld sarrst_hld sarload
+vsarhld    sar_hld      0 {vdd}
+vsarbhld   sarb_hld     0 0
+vsarehld   sare_hld     0 {vdd}
+vsarrhld   sarrst_hld   0 0
+vsarrbhld  sarrstb_hld  0 {vdd}
+xloadhold vdda 0 vcm_hld outp_hld outn_hld sar_hld sarb_hld sare_hld sarrst_hld sarrstb_hld sarload
 
 ctphld atp_hld 0 10p
 ctnhld atn_hld 0 10p

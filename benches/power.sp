@@ -43,6 +43,7 @@ vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
 vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
 vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
 vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
+vsarrb sarrstb_src 0 pulse(0 {vdd} 0.999u 1n 1n 529n 1u)
 
 .control
 save i(vdda) v(vdda)

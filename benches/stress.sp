@@ -47,14 +47,16 @@ vth0 th0 0 0
 
 * SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns.
 * From 7.9 us it samples throughout, as in test mode, its reset released 4 ns first.
-vsar   sar_conv    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u 7)
-vsart  sar_src     sar_conv    pwl(0 0 7.904u 0 7.905u {vdd})
-vsarb  sarb_conv   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u 7)
-vsarbt sarb_src    sarb_conv   pwl(0 0 7.904u 0 7.905u {-vdd})
-vsare  sare_conv   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u 7)
-vsaret sare_src    sare_conv   pwl(0 0 7.904u 0 7.905u {vdd})
-vsarr  sarrst_conv 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u 7)
-vsarrt sarrst_src  sarrst_conv pwl(0 0 7.9u 0 7.901u {-vdd})
+vsar    sar_conv     0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u 7)
+vsart   sar_src      sar_conv     pwl(0 0 7.904u 0 7.905u {vdd})
+vsarb   sarb_conv    0 pulse({vdd} 0 1.003u 1n 1n 516n 1u 7)
+vsarbt  sarb_src     sarb_conv    pwl(0 0 7.904u 0 7.905u {-vdd})
+vsare   sare_conv    0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u 7)
+vsaret  sare_src     sare_conv    pwl(0 0 7.904u 0 7.905u {vdd})
+vsarr   sarrst_conv  0 pulse({vdd} 0 0.999u 1n 1n 529n 1u 7)
+vsarrt  sarrst_src   sarrst_conv  pwl(0 0 7.9u 0 7.901u {-vdd})
+vsarrb  sarrstb_conv 0 pulse(0 {vdd} 0.999u 1n 1n 529n 1u 7)
+vsarrbt sarrstb_src  sarrstb_conv pwl(0 0 7.9u 0 7.901u {vdd})
 
 * ----------------------------------------------------------------------------
 * Run, probe spans and the boosted nodes

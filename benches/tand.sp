@@ -51,6 +51,7 @@ vsar   sar    0 {vdd}
 vsarb  sarb   0 0
 vsare  sare   0 {vdd}
 vsarr  sarrst 0 0
+vsarrb sarrstb 0 {vdd}
 
 * ----------------------------------------------------------------------------
 * Level +FS
@@ -71,7 +72,7 @@ rstrtpos start_src start_pos 50
 xpos vdda 0 vddd vcm_pos vinp_pos vinn_pos outp_pos outn_pos atp_pos atn_pos
 + clk_s_pos clk_pos rst_n_pos mode_pos start_pos
 + ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
-xloadpos vdda 0 vcm_pos outp_pos outn_pos sar sarb sare sarrst sarload
+xloadpos vdda 0 vcm_pos outp_pos outn_pos sar sarb sare sarrst sarrstb sarload
 
 * Tester: pad, package and tester input, off chip
 ctppos atp_pos 0 10p
@@ -102,7 +103,7 @@ xdrv_tmx_neg tmx_neg xpos.tmx_l vddd 0 sg13g2_buf_2
 
 xneg vdda 0 vddd vcm_neg vinp_neg vinn_neg outp_neg outn_neg atp_neg atn_neg
 + trk_neg rst_neg tmx_neg th_analog
-xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarload
+xloadneg vdda 0 vcm_neg outp_neg outn_neg sar sarb sare sarrst sarrstb sarload
 
 * Tester: pad, package and tester input, off chip
 ctpneg atp_neg 0 10p

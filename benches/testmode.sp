@@ -71,11 +71,12 @@ rsn vsn vinn 200
 xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 + ts3 ts2 ts1 ts0 th9 th8 th7 th6 th5 th4 th3 th2 th1 th0 th_top
 
-vsar  sar    0 {vdd}
-vsarb sarb   0 0
-vsare sare   0 {vdd}
-vsarr sarrst 0 0
-xload vdda 0 vcm outp outn sar sarb sare sarrst sarload
+vsar   sar     0 {vdd}
+vsarb  sarb    0 0
+vsare  sare    0 {vdd}
+vsarr  sarrst  0 0
+vsarrb sarrstb 0 {vdd}
+xload vdda 0 vcm outp outn sar sarb sare sarrst sarrstb sarload
 
 * Pad, package and tester input, off chip
 ctp atp 0 10p

@@ -4,7 +4,7 @@
 *
 * The deck gives the input sources vsp, vsn (before 200 Ohm), the logic sources (clk_s_src,
 * clk_src, rst_n_src, mode_src, start_src, code bits), the SAR controls sar_src, sarb_src,
-* sare_src, sarrst_src and the model seq_rtl.
+* sare_src, sarrst_src, sarrstb_src and the model seq_rtl.
 
 .include ../spice/th_top.spice
 .include sarload.inc
@@ -51,11 +51,12 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 * ----------------------------------------------------------------------------
 * Loads
 * ----------------------------------------------------------------------------
-xload vdda 0 vcm outp outn sar sarb sare sarrst sarload
+xload vdda 0 vcm outp outn sar sarb sare sarrst sarrstb sarload
 rsar  sar_src    sar    50
 rsarb sarb_src   sarb   50
 rsare sare_src   sare   50
 rsarr sarrst_src sarrst 50
+rsarrb sarrstb_src sarrstb 50
 
 * Tester: pad, package and tester input, off chip
 ctp atp 0 10p
