@@ -29,14 +29,14 @@ set table {
              xmpb3   p     ncmref  pb      vdda    10    2     2
              xmnb4   n     ncc     ncmref  vss     10    3     2
              xmnc4   n     ncmref  nc      ncc     20    1.5   2
-             xmp0    p     tail    pb      vdda    240   2     24
+             xmp0    p     tail    pb      vdda    240   2     48
              xmp1p   p     foldp   inp     tail    240   0.4   24
              xmp1n   p     foldn   inn     tail    240   0.4   24
              xmdum   p     tail    tail    tail    20    0.4   2
-             xmn1p   n     foldp   ibias   vss     75    3     10
-             xmn1n   n     foldn   ibias   vss     75    3     10
-             xmn2p   n     foldp   cmc     vss     75    3     10
-             xmn2n   n     foldn   cmc     vss     75    3     10
+             xmn1p   n     foldp   ibias   vss     70    3     14
+             xmn1n   n     foldn   ibias   vss     70    3     14
+             xmn2p   n     foldp   cmc     vss     80    3     16
+             xmn2n   n     foldn   cmc     vss     80    3     16
              xmn3p   n     outp    nc      foldp   60    1.5   6
              xmn3n   n     outn    nc      foldn   60    1.5   6
              xmp2p   p     srcp    pb      vdda    30    2     6

@@ -51,8 +51,11 @@ xmnc4  ncmref nc     ncc    vss    sg13_hv_nmos w=20u  l=1.5u ng=2
 * Input pair
 * -----------------------------------------------------------------------------
 
-* 240u/2u ng=24: 240 uA tail at 1 uA/sq, the most that the 350 uA budget leaves
-xmp0   tail   pb     vdda   vdda   sg13_hv_pmos w=240u l=2u   ng=24
+* Every mirror output keeps the 5u fingers of its reference. With 10u fingers
+* the narrow-width shift of the threshold moved the tail and sink currents by
+* a few uA, which put the held output common mode 5 mV below vcm.
+* 240u/2u ng=48: 240 uA tail at 1 uA/sq, the most that the 350 uA budget leaves
+xmp0   tail   pb     vdda   vdda   sg13_hv_pmos w=240u l=2u   ng=48
 * The held output moves by every leak current times 1/(gm beta), so the pair
 * is sized for the largest gm beta per uA. Past 240u the gate capacitance on
 * the summing node takes back more beta than the width gives gm, and the
@@ -65,12 +68,13 @@ xmp1n  foldn  inn    tail   tail   sg13_hv_pmos w=240u l=0.4u ng=24
 * Folding sinks and NMOS cascodes
 * -----------------------------------------------------------------------------
 
-* 75u/3u ng=10: 75 uA fixed half of the 150 uA sink, long for output resistance
-xmn1p  foldp  ibias  vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
-xmn1n  foldn  ibias  vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
-* 75u/3u ng=10: 75 uA half under common-mode control
-xmn2p  foldp  cmc    vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
-xmn2n  foldn  cmc    vss    vss    sg13_hv_nmos w=75u  l=3u   ng=10
+* 70u/3u ng=14: 70 uA fixed part of the 150 uA sink, long for output resistance
+xmn1p  foldp  ibias  vss    vss    sg13_hv_nmos w=70u  l=3u   ng=14
+xmn1n  foldn  ibias  vss    vss    sg13_hv_nmos w=70u  l=3u   ng=14
+* 80u/3u ng=16: 80 uA part under common-mode control, an even finger count
+* beside the fixed part for the interdigitated row
+xmn2p  foldp  cmc    vss    vss    sg13_hv_nmos w=80u  l=3u   ng=16
+xmn2n  foldn  cmc    vss    vss    sg13_hv_nmos w=80u  l=3u   ng=16
 * 60u/1.5u ng=6: 30 uA, long enough for 74 dB with 0.75 V out at ss_hot
 xmn3p  outp   nc     foldp  vss    sg13_hv_nmos w=60u  l=1.5u ng=6
 xmn3n  outn   nc     foldn  vss    sg13_hv_nmos w=60u  l=1.5u ng=6
