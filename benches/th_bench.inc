@@ -47,6 +47,11 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 .nodeset v(xdut.xana.xphase.e1)=1 v(xdut.xana.xphase.e2)=1 v(xdut.xana.xphase.h1)=1
 + v(xdut.xana.xphase.h2)=1 v(xdut.xana.xphase.o1)=1 v(xdut.xana.xphase.o2)=1
 + v(xdut.xana.xphase.o3)=1 v(xdut.xana.xphase.q1)=1 v(xdut.xana.xphase.q2)=1
+* The amplifier's cascode bias nc and its PMOS reference pb feed each other and also rest at zero
+* current. With holdamp extracted at typ, gmin and source stepping lost the operating point from
+* a zero start, while the same netlist without its wiring capacitors, or with any of nc, pb or
+* tail started, found the same solution. This nodeset is a start only, as the ones above.
+.nodeset v(xdut.xana.xamp.nc)=1.1
 
 * ----------------------------------------------------------------------------
 * Loads
