@@ -54,7 +54,8 @@ xmnc4  ncmref nc     ncc    vss    sg13_hv_nmos w=20u  l=1.5u ng=2
 * Every mirror output keeps the 5u fingers of its reference. With 10u fingers
 * the narrow-width shift of the threshold moved the tail and sink currents by
 * a few uA, which put the held output common mode 5 mV below vcm.
-* 240u/2u ng=48: 240 uA tail at 1 uA/sq, the most that the 350 uA budget leaves
+* 240u/2u ng=48: 240 uA tail at 1 uA/sq, the most that the 350 uA budget leaves,
+* 1.0 V across it at ss_cold and 3.0 V
 xmp0   tail   pb     vdda   vdda   sg13_hv_pmos w=240u l=2u   ng=48
 * The held output moves by every leak current times 1/(gm beta), so the pair
 * is sized for the largest gm beta per uA. Past 240u the gate capacitance on
