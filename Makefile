@@ -9,7 +9,7 @@ CONFIGS := signoff/polder-hold.toml signoff/bootswitch.toml signoff/caparray.tom
 BUILD   := build
 TCLSH   ?= tclsh
 
-LEAVES  := bootswitch phasegen caparray holdamp cmfb bias testmux
+LEAVES  := bootswitch phasegen gaterail caparray holdamp cmfb bias testmux
 NETLIST := $(foreach cell,$(LEAVES),spice/$(cell).spice) spice/th_analog.spice spice/th_top.spice
 
 .PHONY: all rtl da sim test test-tcl signoff configs clean
@@ -58,8 +58,8 @@ benches/da_model_hold.inc: $(DA_GEN) $(NETLIST) benches/sarload.inc benches/mode
 	$(TCLSH) tools/da_gen.tcl $@ xpos xloadpos xneg xloadneg -- $(NETLIST) benches/sarload.inc benches/model_hold.sp
 
 # The hold bench places the blocks at its top level.
-HOLD_NETLIST := $(foreach cell,bootswitch phasegen caparray holdamp cmfb bias,spice/$(cell).spice)
-HOLD_ROOTS   := xphase xswp xswn xarr xamp xcmfb xbias xload
+HOLD_NETLIST := $(foreach cell,bootswitch phasegen gaterail caparray holdamp cmfb bias,spice/$(cell).spice)
+HOLD_ROOTS   := xrail xphase xswp xswn xarr xamp xcmfb xbias xload
 
 benches/da_hold.inc: $(DA_GEN) $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
 	$(TCLSH) tools/da_gen.tcl $@ $(HOLD_ROOTS) -- $(HOLD_NETLIST) benches/sarload.inc benches/hold.inc
@@ -77,7 +77,8 @@ benches/da_bootswitch.inc: $(DA_GEN) spice/bootswitch.spice benches/bootswitch.s
 # The stress probe reads every sg13_hv device of the whole circuit, and the phasegen bench
 # reads its own.
 benches/stress_probe.inc: tools/stress_gen.tcl tools/netlist.tcl $(NETLIST) benches/th_bench.inc
-	$(TCLSH) tools/stress_gen.tcl --window conversion --window testmode $@ xdut -- $(NETLIST) benches/th_bench.inc
+	$(TCLSH) tools/stress_gen.tcl --window conversion --window testmode --window vss --window vdda --window split \
+	    $@ xdut -- $(NETLIST) benches/th_bench.inc
 
 benches/stress_phasegen.inc: tools/stress_gen.tcl tools/netlist.tcl spice/phasegen.spice benches/phasegen.sp
 	$(TCLSH) tools/stress_gen.tcl --window conversion --window reset $@ xdut -- spice/phasegen.spice benches/phasegen.sp

@@ -47,6 +47,8 @@ vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 
 .control
 save v(outp) v(outn) v(vsp) v(vsn) v(xload.topp) v(xload.topn) v(xload.botp) v(xload.botn)
+save v(vdda) v(xdut.xana.p1) v(xdut.xana.p1eb) v(xdut.xana.p2) v(xdut.xana.sump)
++ v(xdut.xana.sumn) v(xdut.xana.rail)
 * Edges and breakpoints set the step; 10 ns bounds it between them
 tran 2n 8.6u 0 10n
 rusage all
@@ -80,4 +82,21 @@ end
 let max_err_mv = held_worst*1e3
 let sar_err_mv = sar_worst*1e3
 print max_err_mv sar_err_mv
+
+* Early sampling edge with the real gate loads: p1eb past 0.7 V ahead of p1 at half supply, at
+* the second sample (target at least 1 ns)
+let half = v(vdda)[0] / 2
+meas tran t_p1eb_rise when v(xdut.xana.p1eb)=0.7 rise=1 td=1.5u
+meas tran t_p1_fall when v(xdut.xana.p1)=$&half fall=1 td=1.5u
+let lead_p1e_ns = 1e9 * (t_p1_fall - t_p1eb_rise)
+
+* Gate rail and the top-plate switches' gate against the higher summing node through every
+* hold (target at least 0)
+let p2_on = v(xdut.xana.p2) gt half
+let sum_high = 0.5 * (v(xdut.xana.sump) + v(xdut.xana.sumn) + abs(v(xdut.xana.sump) - v(xdut.xana.sumn)))
+let margin = (v(xdut.xana.p1eb) - sum_high) * p2_on + 10 * (1 - p2_on)
+let gate_margin_mv = 1e3 * vecmin(margin)
+let rail_min_v = vecmin(v(xdut.xana.rail))
+let rail_max_v = vecmax(v(xdut.xana.rail))
+print lead_p1e_ns gate_margin_mv rail_min_v rail_max_v
 .endc

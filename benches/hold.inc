@@ -40,10 +40,12 @@ rtmx tmx 0 50
 * ----------------------------------------------------------------------------
 * Blocks, wired as in th_analog
 * ----------------------------------------------------------------------------
-xphase vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
+xrail  vdda 0 vcm rail gaterail
+xphase vdda vddd 0 rail trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb prstb_sum ptm ptmb po pob
++ phasegen
 xswp   vdda 0 vinp bpp p1 p1b bootswitch
 xswn   vdda 0 vinn bpn p1 p1b bootswitch
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb prstb_sum caparray
 xamp   vdda 0 ibias sump sumn outp outn cmc ncmref holdamp
 xcmfb  vdda 0 vcm outp outn cmc po pob p2 p2b ncmref cmfb
 xbias  vdda 0 ibias bias

@@ -10,5 +10,6 @@
 .include ../spice/holdamp.spice
 .include ../spice/cmfb.spice
 .include ../spice/bias.spice
+.include ../spice/gaterail.spice
 .include hold.inc
 .end

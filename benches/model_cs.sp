@@ -16,18 +16,20 @@ vdda  vdda 0 {vdd}
 vcm   vcm  0 1.2
 voff  off  0 0
 von   on   0 {vdd}
+* Gate rail, vcm + (vdda - vcm) / 4, the high level of p1eb and prstb_sum
+vlow  low  0 {0.9 + 0.25*vdd}
 
 vbpp  bpp_p  0 dc 1.2 ac 1
 vbpn  bpn_p  0 1.2
 vsump sump_p 0 1.2
 vsumn sumn_p 0 1.2
-xarrp vdda 0 vcm bpp_p bpn_p sump_p sumn_p vcm vcm off on on off on on caparray
+xarrp vdda 0 vcm bpp_p bpn_p sump_p sumn_p vcm vcm off on low off on on low caparray
 
 vbpp2  bpp_n  0 1.2
 vbpn2  bpn_n  0 dc 1.2 ac 1
 vsump2 sump_n 0 1.2
 vsumn2 sumn_n 0 1.2
-xarrn vdda 0 vcm bpp_n bpn_n sump_n sumn_n vcm vcm off on on off on on caparray
+xarrn vdda 0 vcm bpp_n bpn_n sump_n sumn_n vcm vcm off on low off on on low caparray
 
 * ----------------------------------------------------------------------------
 * One unit of the array, as the kit models it

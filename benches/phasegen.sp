@@ -4,6 +4,7 @@ phasegen testbench
 * =============================================================================
 
 .include ../spice/phasegen.spice
+.include ../spice/gaterail.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -11,6 +12,8 @@ phasegen testbench
 
 vsup   vdda    0     {vdd}
 vlog   vddd    0     {vddd}
+vref   vcmsrc  0     1.2
+rcm    vcmsrc  vcm   50
 
 * -----------------------------------------------------------------------------
 * Logic drivers
@@ -33,12 +36,13 @@ xbtmx  tmx     tmx_b vddd  0  sg13g2_buf_2
 * Device under test and switch-gate loads
 * -----------------------------------------------------------------------------
 
-xdut   vdda vddd 0 trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
+xrail  vdda 0 vcm rail gaterail
+xdut   vdda vddd 0 rail trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb prstb_sum ptm ptmb po pob
++ phasegen
 
 cl1    p1      0     0.5p
 cl2    p1b     0     0.5p
 cl3    p1e     0     0.5p
-cl4    p1eb    0     0.5p
 cl5    p2      0     0.5p
 cl6    p2b     0     0.5p
 cl7    prst    0     0.5p
@@ -47,6 +51,17 @@ cl9    ptm     0     0.5p
 cl10   ptmb    0     0.5p
 cl11   po      0     0.5p
 cl12   pob     0     0.5p
+
+* The outputs on the rail get caparray's own gates, since the rail's dip follows their charge.
+* One top-plate switch sees its summing node step from vcm to vcm + 0.34 V with p2, the start
+* of hold, and its current is read in vsum.
+xmtp   sum     p1eb  vcm   vcm   sg13_hv_pmos w=20u l=0.45u ng=4
+xmtn   vcm     p1eb  vcm   vcm   sg13_hv_pmos w=20u l=0.45u ng=4
+cw4    p1eb    0     20f
+xmztp  vcm     prstb_sum vcm vcm sg13_hv_pmos w=4u  l=0.45u
+xmztn  vcm     prstb_sum vcm vcm sg13_hv_pmos w=4u  l=0.45u
+bsum   sum_s   0     v = v(vcm) + 0.34 * v(p2) / {vdd}
+vsum   sum_s   sum   0
 
 * -----------------------------------------------------------------------------
 * Analysis and figures
@@ -103,9 +118,16 @@ print gap_min_ns gap_max_ns
 meas tran po_exit_min_v min v(po) from=2.75u to=3.45u
 print po_exit_min_v
 
-* Slowest 10-90 % edge of any output
+* Slowest 10-90 % edge of any output, p1eb and prstb_sum against the rail
+let rail_v = v(rail)[0]
 let edge_max_ns = 0
-foreach out p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob
+foreach out p1 p1b p1e p1eb p2 p2b prst prstb prstb_sum ptm ptmb po pob
+  let low = v(vdda)[0] * 0.1
+  let high = v(vdda)[0] * 0.9
+  if ('$out' eq 'p1eb') | ('$out' eq 'prstb_sum')
+    let low = rail_v * 0.1
+    let high = rail_v * 0.9
+  end
   meas tran t_r trig v({$out}) val=$&low rise=1 td=0.2u targ v({$out}) val=$&high rise=1 td=0.2u
   meas tran t_f trig v({$out}) val=$&high fall=1 td=0.2u targ v({$out}) val=$&low fall=1 td=0.2u
   if 1e9 * t_r gt edge_max_ns
@@ -136,6 +158,24 @@ if rst_p2 gt rst_max_v
   let rst_max_v = rst_p2
 end
 print rst_max_v
+
+* Gate rail: its level, its dip at the sampling edge, and the top-plate switch held off with its
+* summing node at vcm + 0.34 V through the second hold. The gate must stay at or above that
+* node (gate_margin_mv at least 0). The switch's current is read once the step has passed, and
+* holds its drain junction's forward current at 0.34 V too.
+meas tran rail_pre_v find v(rail) at=1.45u
+meas tran rail_min_v min v(rail) from=1.45u to=1.6u
+let rail_dip_mv = 1e3 * (rail_pre_v - rail_min_v)
+let margin = v(p1eb) - v(sum)
+let t_from = t_p2_rise + 1n
+let t_settled = t_p2_rise + 20n
+let t_to = t_p2_fall - 1n
+meas tran gate_margin_v min margin from=$&t_from to=$&t_to
+meas tran switch_off_a max i(vsum) from=$&t_settled to=$&t_to
+let gate_margin_mv = 1e3 * gate_margin_v
+let switch_off_na = 1e9 * switch_off_a
+print rail_v rail_dip_mv gate_margin_mv switch_off_na
+echo "targets: gate_margin_mv at least 0, lead_p1e_ns at least 1"
 
 * Quiescent supply current late in the first hold
 meas tran idd_q avg i(vsup) from=0.8u to=1.0u

@@ -19,18 +19,21 @@ xbias  vdda   0      ibias  bias
 * -----------------------------------------------------------------------------
 
 vhi    phi    0      {vdd}
+* The summing-node switch gates rest on the gate rail, vcm + (vdda - vcm) / 4
+vlo    plo    0      {0.9 + 0.25*vdd}
 rpo    po     0      50
 rpob   pob    phi    50
-rp1eb  p1eb   phi    50
+rp1eb  p1eb   plo    50
 rp2    p2     phi    50
 rp2b   p2b    0      50
 rprstb prstb  phi    50
+rprsts prstb_sum plo  50
 
 * -----------------------------------------------------------------------------
 * Hold loop with its probes
 * -----------------------------------------------------------------------------
 
-xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
+xarr   vdda 0 vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb prstb_sum caparray
 xamp   vdda 0 ibias ginp ginn outp outn gcmc ncmref holdamp
 xcmfb  vdda 0 vcm outp outn fbcmc po pob p2 p2b ncmref cmfb
 cloadp outp   0      {cload}

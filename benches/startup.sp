@@ -4,5 +4,6 @@ startup bench: bias and hold amplifier start-up after a supply ramp
 * =============================================================================
 .include ../spice/bias.spice
 .include ../spice/holdamp.spice
+.include ../spice/gaterail.spice
 .include startup.inc
 .end

@@ -66,6 +66,10 @@ vsarrt sarrst_src  sarrst_conv pwl(0 0 7.9u 0 7.901u {-vdd})
 tran 0.2n 9.8u
 let window_conversion = time lt 7.8e-6
 let window_testmode = time ge 7.8e-6
+* Each input case from the track that sets it to the end of its hold
+let window_vss = (time ge 2.56e-6) * (time lt 3.56e-6)
+let window_vdda = (time ge 3.56e-6) * (time lt 4.56e-6)
+let window_split = (time ge 4.56e-6) * (time lt 6.56e-6)
 let half = v(vdda)[0] / 2
 meas tran reset_entry_s when v(xdut.xana.prst)=$&half rise=1 td=7.7u
 meas tran reset_exit_s when v(xdut.xana.prst)=$&half fall=1 td=7.9u

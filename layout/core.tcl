@@ -63,7 +63,7 @@ foreach side {p n} {
 
 set xedge 56.0
 set yvss_n   [rail vss   70.0 -$xedge $xedge]
-set yprstb   [rail prstb 71.6 -$xedge $xedge]
+set yprstb_sum [rail prstb_sum 71.6 -$xedge $xedge]
 set yp1eb    [rail p1eb  73.2 -$xedge $xedge]
 set yvcm_n   [rail vcm   74.8 -$xedge $xedge]
 set ysum 87.5
@@ -76,7 +76,7 @@ set yn 80.6
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
     pmos caparray xmt$suffix  5 0.45 4 [expr {-$s * 32.0}] $yn $ysum $yvcm_n $yp1eb  $yvcm_n $s
-    pmos caparray xmzt$suffix 4 0.45 1 [expr {-$s * 23.0}] $yn $ysum $yvcm_n $yprstb $yvcm_n $s
+    pmos caparray xmzt$suffix 4 0.45 1 [expr {-$s * 23.0}] $yn $ysum $yvcm_n $yprstb_sum $yvcm_n $s
 
     # Top-plate trunk down to the rail
     set xt [colx [expr {$s > 0 ? 0 : 5}]]
@@ -148,11 +148,13 @@ foreach s {1 -1} {
 }
 
 # -----------------------------------------------------------------------------
-# North to south: vcm and prstb on Metal4 beside the array, vss through the dummies
+# North to south: vcm on Metal4 beside the array, vss through the dummies
 # -----------------------------------------------------------------------------
 
+# The summing-node reset (prstb_sum, on the gate rail) and the bottom-plate reset (prstb, full
+# swing) stay apart, each with a port of its own.
 foreach s {1 -1} {
-    foreach {x yn_rail ys_rail} [list 53.0 $yvcm_n $yvcm_s 54.6 $yprstb $yprstb_s] {
+    foreach {x yn_rail ys_rail} [list 53.0 $yvcm_n $yvcm_s] {
         set xv [expr {-$s * $x}]
         rect m4 [expr {$xv - 0.4}] [expr {$ys_rail - 0.4}] [expr {$xv + 0.4}] [expr {$yn_rail + 0.4}]
         pad via3 $xv $yn_rail 0.6 0.6
@@ -171,8 +173,9 @@ foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss
 # Ports
 # -----------------------------------------------------------------------------
 
-foreach {name y} [list vss $yvss_n prstb $yprstb p1eb $yp1eb vcm $yvcm_n \
-                      vcm $yvcm_s p2 $yp2 p2b $yp2b pob $ypob po $ypo vdda $yvdda] {
+foreach {name y} [list vss $yvss_n prstb_sum $yprstb_sum p1eb $yp1eb vcm $yvcm_n \
+                      vcm $yvcm_s p2 $yp2 p2b $yp2b pob $ypob po $ypo prstb $yprstb_s \
+                      vdda $yvdda] {
     pin $name m3 -$xedge [expr {$y - 0.4}] [expr {-$xedge + 1.0}] [expr {$y + 0.4}]
 }
 pin sump m3 -$xedge [expr {$ysum - 1.5}] [expr {-$xedge + 1.0}] [expr {$ysum + 1.5}]

@@ -2,7 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb prstb_sum
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -87,9 +87,11 @@ xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 * Test-mode reset of both plates
 * -----------------------------------------------------------------------------
 
+* p1eb and prstb_sum rise only to the gate rail, vcm + (vdda - vcm) / 4, so these off PMOS
+* stay within vdda while the summing nodes fall below vss with both inputs at vdda.
 * 4u/0.45u PMOS on the summing nodes: about 4.6 kOhm at ss_cold, the reset lasts 500 us
-xmztp  sump   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-xmztn  sumn   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+xmztp  sump   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+xmztn  sumn   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 * The bottom plates reach vdda with an overrange input, so their PMOS has its n-well on vdda,
 * which leaves it weak by body effect.
 * 10u/0.45u ng=2: about 6.4 MOhm at ss_cold, 6.4 us on 1 pF against the 500 us reset

@@ -2,7 +2,8 @@
 * phasegen.spice    level shifters and non-overlapping switch phases
 * =============================================================================
 
-.subckt phasegen vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob
+.subckt phasegen vdda vddd vss rail trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb prstb_sum ptm ptmb po
++ pob
 
 * -----------------------------------------------------------------------------
 * Level shifters
@@ -161,9 +162,12 @@ xmpec  p1e_c   p1e_a  vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmped  p1e_c   p1e_a  vdda vdda sg13_hv_pmos w=3u   l=0.4u
 xmpee  p1e     p1e_c  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmpef  p1e     p1e_c  vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
+* p1eb and prstb_sum rise only to the rail, so the off PMOS on the summing nodes stay within
+* vdda when those nodes fall below vss in hold. Each PMOS sits in a well on the rail.
 * 8u/0.45u: p1eb must fall to vcm - |Vtp| (0.7 V) to close the top-plate switches
 xmpeg  p1eb    p1e_a  vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2
-xmpeh  p1eb    p1e_a  vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
+* 30u/0.4u: 1.65 V of drive at the lowest rail, so p1eb still crosses 0.7 V ahead of p1
+xmpeh  p1eb    p1e_a  rail rail sg13_hv_pmos w=30u  l=0.4u  ng=6
 
 xmp2a  p2_a    p2_n   vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmp2b  p2_a    p2_n   vdda vdda sg13_hv_pmos w=3u   l=0.4u
@@ -191,6 +195,9 @@ xmpre  prst    prst_c vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmprf  prst    prst_c vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 xmprg  prstb   prst_a vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmprh  prstb   prst_a vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
+* 2u/0.45u and 6u/0.4u: the two 4u reset gates on the summing nodes, on the rail
+xmprs  prstb_sum prst_a vss  vss  sg13_hv_nmos w=2u   l=0.45u
+xmprt  prstb_sum prst_a rail rail sg13_hv_pmos w=6u   l=0.4u
 
 xmpta  ptm_a   tmx_hb vss  vss  sg13_hv_nmos w=1u   l=0.45u
 xmptb  ptm_a   tmx_hb vdda vdda sg13_hv_pmos w=3u   l=0.4u

@@ -9,20 +9,23 @@
 .include cmfb.spice
 .include bias.spice
 .include testmux.spice
+.include gaterail.spice
 
 .subckt th_analog vdda vss vddd vcm vinp vinn outp outn atp atn trk rst tmx
 
 * ----------------------------------------------------------------------------
 * Phases
 * ----------------------------------------------------------------------------
-xphase vdda vddd vss trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb ptm ptmb po pob phasegen
+xrail  vdda vss vcm rail gaterail
+xphase vdda vddd vss rail trk rst tmx p1 p1b p1e p1eb p2 p2b prst prstb prstb_sum ptm ptmb po
++ pob phasegen
 
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
 xswp   vdda vss vinp bpp p1 p1b bootswitch
 xswn   vdda vss vinn bpn p1 p1b bootswitch
-xarr   vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb caparray
+xarr   vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb prstb_sum caparray
 xamp   vdda vss ibias sump sumn outp outn cmc ncmref holdamp
 xcmfb  vdda vss vcm outp outn cmc po pob p2 p2b ncmref cmfb
 xbias  vdda vss ibias bias
