@@ -78,6 +78,18 @@ let vdda_v = v(vdda)[0]
 let g_junction_max_v = max(vecmax(v(xdut.xana.xswp.g)), vecmax(v(xdut.xana.xswn.g)))
 let bt_well_max_v = max(vecmax(v(xdut.xana.xswp.bt)), vecmax(v(xdut.xana.xswn.bt)))
 print vdda_v g_junction_max_v bt_well_max_v
+
+* The summing nodes' PMOS: gates on the gate rail against the lowest summing node, and the
+* bottom plates' lowest level under the bottom-plate reset with its gate at vdda
+let sum_min_v = min(vecmin(v(xdut.xana.sump)), vecmin(v(xdut.xana.sumn)))
+let sum_gate_p = max(vecmax(v(xdut.xana.p1eb) - v(xdut.xana.sump)), vecmax(v(xdut.xana.prstb_sum) - v(xdut.xana.sump)))
+let sum_gate_n = max(vecmax(v(xdut.xana.p1eb) - v(xdut.xana.sumn)), vecmax(v(xdut.xana.prstb_sum) - v(xdut.xana.sumn)))
+let sum_gate_max_v = max(sum_gate_p, sum_gate_n)
+let rail_max_v = vecmax(v(xdut.xana.rail))
+meas tran bpp_min_v min v(xdut.xana.bpp)
+meas tran bpn_min_v min v(xdut.xana.bpn)
+let bp_min_v = min(bpp_min_v, bpn_min_v)
+print sum_min_v sum_gate_max_v rail_max_v bp_min_v
 .endc
 
 .include stress_probe.inc

@@ -45,6 +45,8 @@ xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
 
 * Only PMOS touch the summing nodes, each with vcm as its far end and its
 * n-well on vcm. A well on vdda leaves 6 MOhm at ss_cold through body effect.
+* Their gates rise only to the gate rail, vcm + (vdda - vcm) / 4, because the summing nodes
+* fall to about -1.6 V in hold with both inputs at vdda.
 * 20u/0.45u ng=4: about 0.9 kOhm at ss_cold, 0.9 ns on 1 pF
 xmtp   sump   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
 xmtn   sumn   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
@@ -87,9 +89,8 @@ xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 * Test-mode reset of both plates
 * -----------------------------------------------------------------------------
 
-* p1eb and prstb_sum rise only to the gate rail, vcm + (vdda - vcm) / 4, so these off PMOS
-* stay within vdda while the summing nodes fall below vss with both inputs at vdda.
-* 4u/0.45u PMOS on the summing nodes: about 4.6 kOhm at ss_cold, the reset lasts 500 us
+* 4u/0.45u PMOS on the summing nodes, gated from the gate rail as the top-plate switches: about
+* 4.6 kOhm at ss_cold, the reset lasts 500 us
 xmztp  sump   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 xmztn  sumn   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 * The bottom plates reach vdda with an overrange input, so their PMOS has its n-well on vdda,
