@@ -164,8 +164,9 @@ xmpee  p1e     p1e_c  vss  vss  sg13_hv_nmos w=4u   l=0.45u ng=2
 xmpef  p1e     p1e_c  vdda vdda sg13_hv_pmos w=10u  l=0.4u  ng=2
 * p1eb and prstb_sum rise only to the rail, so the off PMOS on the summing nodes stay within
 * vdda when those nodes fall below vss in hold. Each PMOS sits in a well on the rail.
-* 8u/0.45u: p1eb must fall to vcm - |Vtp| (0.7 V) to close the top-plate switches
-xmpeg  p1eb    p1e_a  vss  vss  sg13_hv_nmos w=8u   l=0.45u ng=2
+* 3u/0.45u: from the rail p1eb needs a weaker pull-down than from vdda to reach 0.7 V, the
+* top-plate switches' threshold, no sooner after p2 falls (2.1 ns at ss_cold, 3.6 V)
+xmpeg  p1eb    p1e_a  vss  vss  sg13_hv_nmos w=3u   l=0.45u
 * 30u/0.4u: 1.65 V of drive at the lowest rail, so p1eb still crosses 0.7 V ahead of p1
 xmpeh  p1eb    p1e_a  rail rail sg13_hv_pmos w=30u  l=0.4u  ng=6
 
