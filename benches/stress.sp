@@ -68,6 +68,10 @@ vsarrbt sarrstb_src  sarrstb_conv pwl(0 0 7.9u 0 7.901u {vdd})
 tran 0.2n 9.8u
 let window_conversion = time lt 7.8e-6
 let window_testmode = time ge 7.8e-6
+* Each input case from the track that sets it to the end of its hold
+let window_vss = (time ge 2.56e-6) * (time lt 3.56e-6)
+let window_vdda = (time ge 3.56e-6) * (time lt 4.56e-6)
+let window_split = (time ge 4.56e-6) * (time lt 6.56e-6)
 let half = v(vdda)[0] / 2
 meas tran reset_entry_s when v(xdut.xana.prst)=$&half rise=1 td=7.7u
 meas tran reset_exit_s when v(xdut.xana.prst)=$&half fall=1 td=7.9u
@@ -76,6 +80,18 @@ let vdda_v = v(vdda)[0]
 let g_junction_max_v = max(vecmax(v(xdut.xana.xswp.g)), vecmax(v(xdut.xana.xswn.g)))
 let bt_well_max_v = max(vecmax(v(xdut.xana.xswp.bt)), vecmax(v(xdut.xana.xswn.bt)))
 print vdda_v g_junction_max_v bt_well_max_v
+
+* The summing nodes' PMOS: gates on the gate rail against the lowest summing node, and the
+* bottom plates' lowest level under the bottom-plate reset with its gate at vdda
+let sum_min_v = min(vecmin(v(xdut.xana.sump)), vecmin(v(xdut.xana.sumn)))
+let sum_gate_p = max(vecmax(v(xdut.xana.p1eb) - v(xdut.xana.sump)), vecmax(v(xdut.xana.prstb_sum) - v(xdut.xana.sump)))
+let sum_gate_n = max(vecmax(v(xdut.xana.p1eb) - v(xdut.xana.sumn)), vecmax(v(xdut.xana.prstb_sum) - v(xdut.xana.sumn)))
+let sum_gate_max_v = max(sum_gate_p, sum_gate_n)
+let rail_max_v = vecmax(v(xdut.xana.rail))
+meas tran bpp_min_v min v(xdut.xana.bpp)
+meas tran bpn_min_v min v(xdut.xana.bpn)
+let bp_min_v = min(bpp_min_v, bpn_min_v)
+print sum_min_v sum_gate_max_v rail_max_v bp_min_v
 .endc
 
 .include stress_probe.inc

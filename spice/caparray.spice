@@ -2,7 +2,7 @@
 * caparray.spice    sampling capacitors and their switches
 * =============================================================================
 
-.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb
+.subckt caparray vdda vss vcm bpp bpn sump sumn outp outn po pob p1eb p2 p2b prstb prstb_sum
 
 * -----------------------------------------------------------------------------
 * Sampling capacitors, 4 x 250 fF a side
@@ -45,6 +45,8 @@ xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
 
 * Only PMOS touch the summing nodes, each with vcm as its far end and its
 * n-well on vcm. A well on vdda leaves 6 MOhm at ss_cold through body effect.
+* Their gates rise only to the gate rail, vcm + (vdda - vcm) / 4, because the summing nodes
+* fall to about -1.6 V in hold with both inputs at vdda.
 * 20u/0.45u ng=4: about 0.9 kOhm at ss_cold, 0.9 ns on 1 pF
 xmtp   sump   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
 xmtn   sumn   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
@@ -87,13 +89,18 @@ xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 * Test-mode reset of both plates
 * -----------------------------------------------------------------------------
 
-* 4u/0.45u PMOS on the summing nodes: about 4.6 kOhm at ss_cold, the reset lasts 500 us
-xmztp  sump   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-xmztn  sumn   prstb  vcm    vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-* The bottom plates reach vdda with an overrange input, so their PMOS has its n-well on vdda,
-* which leaves it weak by body effect.
-* 10u/0.45u ng=2: about 6.4 MOhm at ss_cold, 6.4 us on 1 pF against the 500 us reset
-xmzbp  bpp    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
-xmzbn  bpn    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
+* 4u/0.45u PMOS on the summing nodes, gated from the gate rail as the top-plate switches: about
+* 4.6 kOhm at ss_cold, the reset lasts 500 us
+xmztp  sump   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+xmztn  sumn   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
+* Bottom plates: two PMOS in series, both in wells on vdda, since the plates reach vdda with an
+* overrange input. The one on the plate is gated from the gate rail, because a plate near vss
+* is kicked 0.3 V below it while it floats between the input switch and the flip. The one on
+* vcm takes the full-swing prstb and blocks while the plate sits above the rail.
+* 10u/0.45u each: twice the 6.4 MOhm of one at ss_cold, 13 us on 1 pF against the 500 us reset
+xmzbp  bpp    prstb_sum zbp  vdda  sg13_hv_pmos w=10u  l=0.45u ng=1
+xmzbn  bpn    prstb_sum zbn  vdda  sg13_hv_pmos w=10u  l=0.45u ng=1
+xmzvp  zbp    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=1
+xmzvn  zbn    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=1
 
 .ends caparray
