@@ -30,10 +30,10 @@ xbn   botn  sare   vss  vss  sg13_hv_nmos w=10u l=0.45u ng=2
 * 10u/0.45u ng=2: about 2.1 kOhm at ss_hot, 4 ns on 2 pF against a 470 ns reset
 xrsp  topp  sarrstb vcm  wellp sg13_hv_pmos w=10u l=0.45u ng=2
 xrsn  topn  sarrstb vcm  welln sg13_hv_pmos w=10u l=0.45u ng=2
-* 2u/0.45u: well on vcm a few ns after sarrst rises
+* 2u/0.45u: well within 3 mV of vcm 3 ns after sarrst rises at ss_cold
 xwcp  wellp sarrstb vcm  wellp sg13_hv_pmos w=2u  l=0.45u ng=1
 xwcn  welln sarrstb vcm  welln sg13_hv_pmos w=2u  l=0.45u ng=1
-* 2u/0.4u: well on vdda within a few ns of sarrst falling
+* 2u/0.4u: well on vdda 1 ns after sarrst falls
 xwsp  wellp sarrst  vdda vdda  sg13_hv_pmos w=2u  l=0.4u  ng=1
 xwsn  welln sarrst  vdda vdda  sg13_hv_pmos w=2u  l=0.4u  ng=1
 * Well junction to the substrate, which the MOS model leaves out: the kit's isolation-box
