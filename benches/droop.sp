@@ -41,10 +41,10 @@ vth0 th0 0 0
 
 
 * SAR: connected through the hold
-vsar   sar_src    0 pwl(0 0 1.003u 0 1.004u {vdd})
-vsarb  sarb_src   0 pwl(0 {vdd} 1.003u {vdd} 1.004u 0)
-vsare  sare_src   0 pwl(0 0 1.003u 0 1.004u {vdd})
-vsarr  sarrst_src 0 pwl(0 {vdd} 0.999u {vdd} 1u 0)
+vsar   sar_src     0 pwl(0 0 1.003u 0 1.004u {vdd})
+vsarb  sarb_src    0 pwl(0 {vdd} 1.003u {vdd} 1.004u 0)
+vsare  sare_src    0 pwl(0 0 1.003u 0 1.004u {vdd})
+vsarr  sarrst_src  0 pwl(0 {vdd} 0.999u {vdd} 1u 0)
 vsarrb sarrstb_src 0 pwl(0 0 0.999u 0 1u {vdd})
 
 .control

@@ -87,15 +87,15 @@ xwell_cmn  xcmfb.welln 0 cparasitic c=30f
 * ----------------------------------------------------------------------------
 * Bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns.
 xload vdda 0 vcm outp outn sar sarb sare sarrst sarrstb sarload
-vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
-vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
-vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
-vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
+vsar   sar_src     0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
+vsarb  sarb_src    0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src    0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
+vsarr  sarrst_src  0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 vsarrb sarrstb_src 0 pulse(0 {vdd} 0.999u 1n 1n 529n 1u)
-rsar   sar_src    sar    50
-rsarb  sarb_src   sarb   50
-rsare  sare_src   sare   50
-rsarr  sarrst_src sarrst 50
+rsar   sar_src     sar     50
+rsarb  sarb_src    sarb    50
+rsare  sare_src    sare    50
+rsarr  sarrst_src  sarrst  50
 rsarrb sarrstb_src sarrstb 50
 
 * ----------------------------------------------------------------------------

@@ -43,10 +43,10 @@ vth1 th1 0 0
 vth0 th0 0 0
 
 * SAR: bottom plates open at 518 ns into hold, input switches at 520 ns, reset from 530 ns
-vsar   sar_src    0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
-vsarb  sarb_src   0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
-vsare  sare_src   0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
-vsarr  sarrst_src 0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
+vsar   sar_src     0 pulse(0 {vdd} 1.003u 1n 1n 516n 1u)
+vsarb  sarb_src    0 pulse({vdd} 0 1.003u 1n 1n 516n 1u)
+vsare  sare_src    0 pulse(0 {vdd} 1.003u 1n 1n 514n 1u)
+vsarr  sarrst_src  0 pulse({vdd} 0 0.999u 1n 1n 529n 1u)
 vsarrb sarrstb_src 0 pulse(0 {vdd} 0.999u 1n 1n 529n 1u)
 
 .control

@@ -52,10 +52,10 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 * Loads
 * ----------------------------------------------------------------------------
 xload vdda 0 vcm outp outn sar sarb sare sarrst sarrstb sarload
-rsar  sar_src    sar    50
-rsarb sarb_src   sarb   50
-rsare sare_src   sare   50
-rsarr sarrst_src sarrst 50
+rsar   sar_src     sar     50
+rsarb  sarb_src    sarb    50
+rsare  sare_src    sare    50
+rsarr  sarrst_src  sarrst  50
 rsarrb sarrstb_src sarrstb 50
 
 * Tester: pad, package and tester input, off chip
