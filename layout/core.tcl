@@ -61,7 +61,7 @@ foreach side {p n} {
 # North: top-plate switches and their rails
 # -----------------------------------------------------------------------------
 
-set xedge 60.0
+set xedge 56.0
 set yvss_n   [rail vss   70.0 -$xedge $xedge]
 set yprstb_sum [rail prstb_sum 71.6 -$xedge $xedge]
 set yp1eb    [rail p1eb  73.2 -$xedge $xedge]
@@ -101,16 +101,13 @@ set ypo      [rail po    -27.5 -$xedge $xedge]
 set yprstb_s [rail prstb -29.1 -$xedge $xedge]
 set yvdda    [rail vdda  -30.7 -$xedge $xedge]
 set yvss_s   [rail vss   -32.3 -$xedge $xedge]
-set yprstb_sum_s [rail prstb_sum -33.9 -$xedge $xedge]
-set ymid -5.3
 set ywell    -17.9
 set ys -11.5
 
-# The bottom-plate reset is two PMOS in series with n-wells on vdda, since the bottom plates
-# reach vdda with an overrange input, and their middle node has a short rail above the row. The
-# output reset's n-well (wellp, welln) is switched between vcm and vdda by two small PMOS beside
-# the axis, the one to vcm in a well of that net and the one to vdda in a well of its own,
-# 2.6 um apart. Only the NMOS flip switch needs substrate ties.
+# The bottom-plate reset has its n-well on vdda, since the bottom plates reach vdda with an
+# overrange input. The output reset's n-well (wellp, welln) is switched between vcm and vdda by
+# two small PMOS beside the axis, the one to vcm in a well of that net and the one to vdda in a
+# well of its own, 2.6 um apart. Only the NMOS flip switch needs substrate ties.
 foreach s {1 -1} {
     set suffix [expr {$s > 0 ? "p" : "n"}]
     set out [expr {$s > 0 ? "outp" : "outn"}]
@@ -119,12 +116,8 @@ foreach s {1 -1} {
 
     set flipn [expr {$s > 0 ? "xmfpn" : "xmfnn"}]
     set flipp [expr {$s > 0 ? "xmfpp" : "xmfnp"}]
-    pmos caparray $flipp 10 0.4 4 [expr {-$s * 53.7}] $ys $ybp $yout_lo $yp2b $yvdda $s
-    set plate [pmos caparray xmzb$suffix 10 0.45 1 [expr {-$s * 46.55}] $ys $ybp $ymid $yprstb_sum_s $yvdda $s]
-    set common [pmos caparray xmzv$suffix 10 0.45 1 [expr {-$s * 40.6}] $ys $ymid $yvcm_s $yprstb_s $yvdda $s]
-    set x1 [lindex $plate 1]
-    set x2 [lindex $common 0]
-    rail zb$suffix $ymid [expr {min($x1, $x2) - 0.4}] [expr {max($x1, $x2) + 0.4}]
+    pmos caparray $flipp 10 0.4 4 [expr {-$s * 48.5}] $ys $ybp $yout_lo $yp2b $yvdda $s
+    pmos caparray xmzb$suffix 5 0.45 2 [expr {-$s * 41.0}] $ys $ybp $yvcm_s $yprstb_s $yvdda $s
     mos caparray $flipn sg13_hv_nmos 10 0.45 2 [expr {-$s * 34.0}] $ys $ybp $yout_lo $yp2 $s
     pmos caparray xmr$suffix 5 0.45 12 [expr {-$s * 21.5}] $ys $yout_hi $yvcm_s $ypob $ywell $s
 
@@ -168,12 +161,6 @@ foreach s {1 -1} {
         pad via3 $xv $ys_rail 0.6 0.6
     }
 }
-# One Metal4 strap on the west joins the south prstb_sum rail to the north one and its port.
-set xs [expr {-$xedge + 1.6}]
-rect m4 [expr {$xs - 0.4}] [expr {$yprstb_sum_s - 0.4}] [expr {$xs + 0.4}] [expr {$yprstb_sum + 0.4}]
-pad via3 $xs $yprstb_sum 0.6 0.6
-pad via3 $xs $yprstb_sum_s 0.6 0.6
-
 foreach {y1 y2 yrail} [list [expr {[rowy 3] + 2.0}] [expr {$yvss_n + 0.6}] $yvss_n \
                            [expr {$yvss_s - 0.6}] [expr {[rowy 0] - 2.0}] $yvss_s] {
     rect m5 -0.8 $y1 0.8 $y2

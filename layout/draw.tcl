@@ -135,14 +135,13 @@ proc mos {top name kind w l nf x y yeven yodd ygate side {extra {}}} {
 
 # PMOS in a well ring of its own, tied from the outer corner to the rail at ybody
 proc pmos {top name w l nf x y yeven yodd ygate ybody {side 1}} {
-    set contacts [mos $top $name sg13_hv_pmos $w $l $nf $x $y $yeven $yodd $ygate $side \
-        {guard 1 set_x_to_guard 1.2 set_y_to_guard 1.0}]
+    mos $top $name sg13_hv_pmos $w $l $nf $x $y $yeven $yodd $ygate $side \
+        {guard 1 set_x_to_guard 1.2 set_y_to_guard 1.0}
     set xw [expr {$x - $side * ($nf / 2.0 * ($l + 0.38) + 1.35)}]
     set yw [expr {$y + ($ybody > $y ? 1 : -1) * ($w / 2.0 + 1.37)}]
     pad via1 $xw $yw 0.3 0.3
     rect m2 [expr {$xw - 0.15}] [expr {min($yw, $ybody) - 0.2}] [expr {$xw + 0.15}] [expr {max($yw, $ybody) + 0.2}]
     pad via2 $xw $ybody 0.3 0.4
-    return $contacts
 }
 
 # Square cap_cmim cell, placed later by its centre

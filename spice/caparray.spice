@@ -93,14 +93,10 @@ xmwsn  welln  po     vdda   vdda   sg13_hv_pmos w=2u   l=0.4u  ng=1
 * 4.6 kOhm at ss_cold, the reset lasts 500 us
 xmztp  sump   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
 xmztn  sumn   prstb_sum vcm vcm    sg13_hv_pmos w=4u   l=0.45u ng=1
-* Bottom plates: two PMOS in series, both in wells on vdda, since the plates reach vdda with an
-* overrange input. The one on the plate is gated from the gate rail, because the plate dips
-* below vss at the start of hold while the input switch and the flip kick it. The one on vcm
-* takes the full-swing prstb and blocks while the plate sits above the rail.
-* 10u/0.45u each: about 13 MOhm in series at ss_cold, 13 us on 1 pF against the 500 us reset
-xmzbp  bpp    prstb_sum zbp  vdda  sg13_hv_pmos w=10u  l=0.45u ng=1
-xmzbn  bpn    prstb_sum zbn  vdda  sg13_hv_pmos w=10u  l=0.45u ng=1
-xmzvp  zbp    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=1
-xmzvn  zbn    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=1
+* The bottom plates reach vdda with an overrange input, so their PMOS has its n-well on vdda,
+* which leaves it weak by body effect.
+* 10u/0.45u ng=2: about 6.4 MOhm at ss_cold, 6.4 us on 1 pF against the 500 us reset
+xmzbp  bpp    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
+xmzbn  bpn    prstb  vcm    vdda   sg13_hv_pmos w=10u  l=0.45u ng=2
 
 .ends caparray
