@@ -52,11 +52,6 @@ xdut vdda 0 vddd vcm vinp vinn outp outn atp atn clk_s clk rst_n mode start
 * a zero start, while the same netlist without its wiring capacitors, or with any of nc, pb or
 * tail started, found the same solution. This nodeset is a start only, as the ones above.
 .nodeset v(xdut.xana.xamp.nc)=1.1
-* The constant-gm core has a zero-current state of its own. With the gate rail, the larger pair and
-* every leak of the tid bench in place, gmin stepping lost the tid operating point at typ from the
-* nc start alone, and found it (nc 1.147 V, ibias 0.836 V) with the bias line started too. This
-* nodeset is a start only, as the ones above.
-.nodeset v(xdut.xana.ibias)=0.84
 
 * ----------------------------------------------------------------------------
 * Loads
