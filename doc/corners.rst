@@ -52,19 +52,19 @@ asterisk misses its limit, target or window.
 bench       figure                   ss_cold_3v6  ff_hot_3v0  ss_passive_bcs  ff_passive_wcs  limit
 ==========  =======================  ===========  ==========  ==============  ==============  =======================
 bootswitch  ron_max_ohm              54.52        95.66       73.59           62.84           <= 150 Ohm (target)
-phasegen    lead_p1e_ns              2.792        4.95        3.774           3.359           >= 1 ns (target)
-phasegen    gap_min_ns               2.115        3.199       2.723           2.255           >= 2 ns (target)
-phasegen    gap_max_ns               2.541        3.933       3.308           2.747           <= 4 ns (target)
-holdamp     gain_db                  78.5         77.3        78.43           78.55           >= 74 dB (target)
-holdamp     idd_ua                   200.1        200.1       199.9           200.2           <= 350 uA (target)
+phasegen    lead_p1e_ns              2.727        4.911       3.722           3.3             >= 1 ns (target)
+phasegen    gap_min_ns               2.115        3.198       2.723           2.255           >= 2 ns (target)
+phasegen    gap_max_ns               2.542        3.934       3.308           2.747           <= 4 ns (target)
+holdamp     gain_db                  79.7         78.43       79.61           79.75           >= 74 dB (target)
+holdamp     idd_ua                   340.5        340.6       340.2           340.7           <= 350 uA (target)
 testmux     ron_max_ohm              239.1        483.7       398.3           286             <= 1000 Ohm (target)
-pm          pm_diff_deg (cload=2p)   83.09        83.35       83.16           83.45           >= 55 deg
-pm          pm_diff_deg (cload=10p)  88.09        88.12       88.14           88.14           >= 55 deg
-pm          pm_cm_deg (cload=2p)     85.65        86.16       86.05           85.67           >= 55 deg
-pm          pm_cm_deg (cload=10p)    89.27        89.37       89.34           89.3            >= 55 deg
-startup     settle_us                0            0           0               0               <= 5 us
+pm          pm_diff_deg (cload=2p)   74.02        74.81       74.32           74.89           >= 55 deg
+pm          pm_diff_deg (cload=10p)  85.27        85.44       85.44           85.42           >= 55 deg
+pm          pm_cm_deg (cload=2p)     83.26        84.42       84.09           83.44           >= 55 deg
+pm          pm_cm_deg (cload=10p)    89.57        89.93       89.81           89.61           >= 55 deg
+startup     settle_us                0.2341       0.04266     0.04938         0.2233          <= 5 us
 startup     ibias_ua                 7.432        13.48       11.36           8.203           6.8 to 14.5 uA (window)
-settle      dev_mv                   0.162        0.1608      0.1619          0.1618          <= 0.8 mV
+settle      dev_mv                   0.1638       0.1625      0.1629          0.1635          <= 0.8 mV
 ==========  =======================  ===========  ==========  ==============  ==============  =======================
 
 3 Findings

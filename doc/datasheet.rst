@@ -27,6 +27,15 @@ the bootstrapped input switches on the bottom plates and the test mux on the out
 switched: on vcm while they conduct and on vdda in hold, where no drain junction forward-biases
 over the signal range.
 
+An input at either rail moves the summing nodes far from vcm in hold (near vcm - 2.4 V with both
+inputs at vdda). The gates of the summing-node PMOS therefore rise only to an on-chip gate rail
+at vcm + (vdda - vcm)/4, 1.65 to 1.8 V, so an off switch there sees at most 3.13 V in the
+stress probe (section 5.3), and its gate still stands above its summing node at vcm + 0.34 V,
+the summing node's excursion at the start of hold (section 5.4). The rail is an rppd divider
+between vdda and vcm, decoupled by 8 pF, so both figures scale with vdda - vcm over every
+process and temperature. It sinks (vdda - vcm)/208 kOhm into vcm, 7.8 to 13.1 uA over the
+corners.
+
 A sequencer in SystemVerilog on sg13g2_stdcell at 1.2 V runs conversion mode, in which the
 track phase follows the sample clock, and a production test mode, in which a tester measures the
 dielectric absorption of the sampling capacitors as a loss tangent (section 7).
@@ -43,7 +52,7 @@ The signal path and the phase generation are shown below.
                                     ^  ^         ^  ^
    vcm (1.2 V reference) -----------+  |  cmfb --+  +-- bias (constant gm, start-up)
                                        |
-   clk_s, clk --> sequencer (1.2 V) --trk, rst, tmx--> kit buffers --> phasegen (3.3 V)
+   clk_s, clk --> sequencer (1.2 V) --trk, rst, tmx--> kit buffers --> phasegen (3.3 V) <-- gaterail
                                                         p1, p1e, p2, po, prst, ptm and complements
 
 The blocks are listed in the table below, each one subcircuit under spice/.
@@ -52,7 +61,9 @@ The blocks are listed in the table below, each one subcircuit under spice/.
 block       content
 ==========  =====================================================================================
 bootswitch  bootstrapped NMOS input switch, one per side, boost capacitor in cap_cmim
-phasegen    level shifters from 1.2 to 3.3 V and the non-overlapping phases p1, p1e, p2, po, prst, ptm
+phasegen    level shifters from 1.2 to 3.3 V and the non-overlapping phases p1, p1e, p2, po, prst, ptm,
+            p1eb and prstb_sum from final stages on the gate rail
+gaterail    rppd divider from vdda to vcm at a quarter of vdda - vcm, decoupled by 8 pF of cap_cmim
 caparray    4 x 250 fF cap_cmim per side, common-centroid with dummies, the phase switches, and the
             switches of the output reset's n-wells
 holdamp     fully differential folded cascode, PMOS input, NMOS folding
@@ -71,11 +82,12 @@ every corner (section 5.4).
 phase  high                                   drives
 =====  =====================================  ==========================================================
 p1     track, falls 2.5 to 5.5 ns after p1e   bootswitches
-p1e    track, p1eb is its complement          top-plate PMOS (p1eb), which opens the sample
+p1e    track, p1eb is its complement          top-plate PMOS (p1eb, gate-rail level), which opens the sample
 p2     hold                                   flip switches, CMFB connection to the outputs
 po     track or reset (p1 or prst)            output-reset PMOS (pob), CMFB refresh (po on cmc, pob on the sense plates),
                                               n-well switches (pob to vcm, po to vdda)
-prst   test-mode reset                        summing-node and bottom-plate reset PMOS (prstb)
+prst   test-mode reset                        summing-node reset PMOS (prstb_sum, gate-rail level),
+                                              bottom-plate reset PMOS (prstb)
 ptm    test mode, track and hold              test mux
 =====  =====================================  ==========================================================
 
@@ -95,7 +107,8 @@ port         dir  description
 vdda, vss    -    3.3 V analog supply and ground
 vddd         -    1.2 V logic supply (1.08 to 1.32 V)
 vinp, vinn   in   input, vcm +- 0.45 V per side, 1.8 Vpp differential full scale
-vcm          in   1.2 V reference, common mode of input and output
+vcm          in   1.2 V reference, common mode of input and output; sinks 7.8 to 13.1 uA
+                  through the gate rail
 outp, outn   out  held output to the SAR, common mode vcm
 atp, atn     out  test pins, the held output through the test mux in test mode
 clk_s        in   sample clock, 1 MHz, high 450 ns (track) and low 550 ns (hold)
@@ -109,7 +122,10 @@ th[9:0]      in   hold time in clk cycles, 8 to 512
 
 Any input level from vss to vdda is survived, and the next in-range sample is right (row
 overrange_recovery). The SAR must open its sampling switch between 500 and 540 ns into hold,
-before clk_s rises and resets the outputs to vcm. In test mode clk_s must stay low, so that the
+before clk_s rises and resets the outputs to vcm. The SAR must put no NMOS on its top plates, which its
+sampling switch joins to the outputs through the hold, since an off NMOS there loads the held
+output with its radiation-induced leak (section 5.2). The bench's SAR resets its top plates through a PMOS
+whose n-well is on vcm during the reset and on vdda otherwise. In test mode clk_s must stay low, so that the
 SAR keeps its capacitors on the output through the measured hold. mode, start, ts and th are
 timed against clk as register outputs of the chip (20 ns input delay in the flow's
 constraints); mode is not synchronised inside the sequencer.
@@ -146,7 +162,7 @@ The table below gives every row of the sign-off at every corner that it names, a
 over its mismatch samples and swept loads. The rows and their limits are the specification's,
 apart from the project rows sar_capture, reset_exit, overrange_recovery, tid_error and
 noise_estimate, and the row of each drawn leaf alone. All figures come from one run, `bash
-.ci/run` (make test) in a fresh clone of commit 0c7fb97, which gave SIGNOFF PASS for all six
+.ci/run` (make test) in a fresh clone of commit 44b1523, which gave SIGNOFF PASS for all six
 configurations and ended "93 passed, 0 failed". "Five leaves extracted" means bootswitch, caparray, holdamp, cmfb and bias
 simulated from their layout (capacitance only), with phasegen and testmux as schematics and their
 estimated wire loads. A drawn leaf's own row runs with that leaf extracted and the other leaves
@@ -155,48 +171,86 @@ as schematics. Units are those of the limit.
 .. include:: results.rst
 
 The rows with samples were judged on five fixed-seed mismatch samples each: sfdr_mismatch gave
-106.4 to 107.5 dB at typ and droop 0.0041 to 0.0044 mV at ff_hot. The phase margins are the
-worst of the 2 pF and 10 pF loads, always the 2 pF load. The bias settles within 1 % before the
-end of the 10 us supply ramp at every corner, so the startup figure is below 0.1 us. Four
-planted faults were caught in the same run: the bias without its start-up device (schematic and
-layout) fails startup, the hold counter one cycle short fails logic, the n-side folding sink of
-the hold amplifier at 36u (schematic and layout) fails function_typ, and caparray without its
-west substrate ties fails the kit's deck on LU.b in the caparray configuration.
+102.7 to 108.1 dB at typ and droop 0.0004 to 0.0009 mV at ff_hot. The phase margins are the
+worst of the 2 pF and 10 pF loads, always the 2 pF load (pm_diff 82.95 to 83.18 deg and pm_cm
+88.48 to 88.88 deg at 10 pF). The gate rail sets the startup figure now: it settles within 1 %
+0.06 to 0.22 us after the end of the 10 us supply ramp, where the bias alone settled before the
+ramp ended. Four planted faults were caught in the same run: the bias without its start-up device
+(schematic and layout) fails startup, the hold counter one cycle short fails logic, the n-side
+folding sink of the hold amplifier at 63u against 70u (schematic and layout) fails function_typ,
+and caparray without its west substrate ties fails the kit's deck on LU.b in the caparray
+configuration.
+
+The table below gives the rows that the gate rail, the larger amplifier and the tid bench's new
+terms move, at the corner where each is tightest, beside the CI run of commit 0c7fb97 (five
+leaves extracted in both).
+
+===========  =========  =============  =============
+row          corner     0c7fb97        44b1523
+===========  =========  =============  =============
+tid_error    ss_hot     1.15 mV        2.53 mV
+tid_error    typ        1.11 mV        2.46 mV
+power        typ        0.755 mW       1.23 mW
+pm_diff      ff_cold    81.49 deg      67.70 deg
+pm_cm        ss_cold    85.49 deg      83.38 deg
+settle       ss_cold    0.162 mV       0.163 mV
+sfdr         ff_hot     94.78 dB       97.55 dB
+sfdr         ss_hot     96.30 dB       100.8 dB
+function     ff_hot     1.17 mV        1.24 mV
+tand         ss_cold    0.944 %        1.01 %
+startup      ss_hot     0.0122 us      0.216 us
+===========  =========  =============  =============
+
+The tid figure of 0c7fb97 comes from the earlier bench, which left out the test mux and held its
+input still. On the present bench that design reads 4.66 mV at ss_hot (section 5.2). The
+amplifier's 240 uA tail brings the power from 0.755 to 1.23 mW, within the 1.5 mW target, and
+its larger pair lowers pm_diff, which keeps 12.7 deg above the limit and 7.7 deg above the 60 deg
+target.
 
 5.2 Radiation-induced leakage
 -----------------------------
 
 The study of TID failures in SAR ADCs traced the failures to leakage across the NMOS top-plate
 switch, which it models as 1.5 MOhm. The tid bench is the function bench with that resistance
-across the input switches and the CMFB's cmc refresh, NMOS that are off in hold beside the
-signal. It does not yet count the test mux's NMOS on the outputs, which are off in every
-conversion hold too, and its input stays still through each hold. The table below gives its
-figure beside the design before the output-side wells were switched (commit 22c6dec) and the
+across every NMOS that is off in hold beside the signal: the input switches, the test mux's NMOS
+from the outputs to atp and atn, and the CMFB's cmc refresh. Its input moves to the next level
+20 ns into each hold, as a multiplexed housekeeping channel does, so the leak across the open
+input switch sees the whole step. The bench's SAR load resets its top plates through a PMOS with
+a switched n-well, and the SAR interface rules of section 3 ask the same of the SAR. The table
+below gives the figure beside the design before the amplifier was enlarged (commit 798ec5b on
+this bench), the figure of the bench before it counted the mux and the moving input, and the
 first cut (commit 46ae6fd), whose top-plate, test-reset, bottom-plate reset, output reset and
-sense-plate refresh switches were NMOS, on the same bench with the leak across each of them.
+sense-plate refresh switches were NMOS, with the leak across each of them.
 
-=====================================  ========  ========  =========================================
-design                                 typ       ss_hot    run
-=====================================  ========  ========  =========================================
-polder-hold, five leaves extracted     1.11 mV   1.15 mV   tid bench, the CI run of section 5.1
-wells on vcm, five leaves extracted    1.11 mV   1.88 mV   tid bench, the CI run of 22c6dec
-first cut, schematic                   24.07 mV  23.30 mV  tid bench on 46ae6fd
-=====================================  ========  ========  =========================================
+=========================================  ========  ========  ===============================================
+design and bench                           typ       ss_hot    run
+=========================================  ========  ========  ===============================================
+polder-hold, five leaves extracted         2.46 mV   2.53 mV   tid bench, the CI run of section 5.1
+100 uA pair, five leaves extracted         4.27 mV   4.66 mV   tid bench at commit 798ec5b's design
+100 uA pair, input still, mux not counted  1.11 mV   1.15 mV   the earlier tid bench, CI run of 0c7fb97
+first cut, schematic                       24.07 mV  23.30 mV  the earlier tid bench on 46ae6fd
+=========================================  ========  ========  ===============================================
 
-The error of the first cut is a gain error. Leaks across the summing-node switches lose charge
-while the summing nodes step up to 0.34 V off vcm in the first 45 ns of hold, and leaks on the
-output side load the output, which the loop holds only to about 1/(gm beta), 2 kOhm. The project
-row tid_error holds the function row's 3.5 mV at typ and ss_hot.
+The leaks on the output side load the outputs, which the loop holds only to 1/(gm beta), and the
+input switch's leak reaches the output through the flip switch. The terms add linearly (tid
+bench copies at ss_hot, schematic, 100 uA pair): 1.19 mV without leaks, 1.95 to 2.61 mV more
+for the input switches with the input moving, 1.43 mV for the mux and none for the cmc refresh,
+and an NMOS reset on the SAR's top plate would add another 1.43 mV. The pair of 240u/0.4u on a
+240 uA tail brings 1/(gm beta) at ss_hot from 2.37 kOhm to 0.99 kOhm (pm deck copy with a
+current into one output, holdamp extracted), which is what holds the row. The errors of the
+first cut are gain errors: leaks across the summing-node switches lose charge while the summing
+nodes step up to 0.34 V off vcm in the first 45 ns of hold. The project row tid_error holds the
+function row's 3.5 mV at typ and ss_hot.
 
 5.3 Device voltages
 -------------------
 
-The stress probe (make stress on the design of commit 0c7fb97, benches/stress.sp with the probe
-written by tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the
-fastest edges, driven by the sequencer through phasegen. Seven conversions take the input at
-full scale, both inputs at vss, both at vdda, and split to the two rails, and the sequencer then
+The stress probe (make stress at commit 44b1523, benches/stress.sp with the probe written by
+tools/stress_gen.tcl) runs the whole circuit at ff_cold, the highest supply with the fastest
+edges, driven by the sequencer through phasegen. Seven conversions take the input at full
+scale, both inputs at vss, both at vdda, and split to the two rails, and the sequencer then
 enters a test-mode reset from track, leaves it into track and enters it again from hold. The
-probe judges every sg13_hv device's gate against its channel (the larger of |vgs| and |vgd|)
+probe judges every sg13_hv device's gate against its channel (the larger of the magnitudes of vgs and vgd)
 and its drain against its source, held to vdda (3.6 V) with no transient allowance. It names
 every device terminal, so it runs on schematics. The table below gives the worst device of each
 leaf over the whole run.
@@ -205,47 +259,71 @@ leaf over the whole run.
 leaf        gate to channel     drain to source     cause where over vdda
 ==========  ==================  ==================  ==========================================================
 bootswitch  3.69 V (xmn2)       3.76 V (xmn1)       clock feedthrough onto pg and x on the phase edges
-caparray    5.24 V (xmztn)      2.82 V (xmtn)       summing node at -1.63 V with both inputs at vdda
+caparray    3.86 V (xmzbn)      2.58 V (xmfpn)      bottom plate at -0.26 V at the start of a hold with the inputs at vss
 phasegen    4.80 V (xmf7)       4.99 V (xmf4)       slow pairs pulled past the rails by the latch gates' drains
-holdamp     2.80 V (xmsu)       3.43 V (xmp0)
-cmfb        3.96 V (xmhpp)      2.43 V (xmwcn)      sense plates unclamped in overrange, sensn at -0.35 V
+holdamp     2.80 V (xmsu)       3.44 V (xmp0)
+cmfb        3.81 V (xmhnp)      2.43 V (xmwsn)      sense plates unclamped in overrange
 bias        3.60 V (xms3)       3.59 V (xms3)
-testmux     3.71 V (xmpn)       2.12 V (xmnn)       outputs about 0.1 V below vss at the end of an overrange hold
+testmux     3.68 V (xmpn)       2.10 V (xmnn)       outputs below vss at the end of an overrange hold
 ==========  ==================  ==================  ==========================================================
 
-Below the worst device of a leaf, a per-device listing of the same bench on the switched wells of
-commit ab9db0b (whose caparray and cmfb this design keeps) reads caparray's flip PMOS xmfnp at 3.81
-V (a hold with both inputs at vss kicks a bottom plate to -0.16 V while p2b overshoots), its output
-reset xmrp 3.70 V, and the well switches to vdda 3.64 V, since po dips 42 mV below vss as it rises.
-In phasegen each slow 0.5u/2u pair drives a 10u or 6u latch gate, and when that device's drain
-falls its gate-drain capacitance pulls the pair's weak output about 1.3 V past the rail, worst at
-test-mode reset entry. The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate on the
-boosted node over a bulk on vss, so their gate-to-bulk reaches 7.02 V (xms), and the boosted node's
-junctions (xmgd1's drain on g, the n-wells of xmc and xmpg on bt) reach 7.02 V against the
-substrate. These are printed and not limited, as in every bootstrapped switch. With both inputs at
-vdda the sampled common mode lies 2.4 V above vcm, so in hold the summing nodes sit near vcm - 2.4
-V. Only PMOS touch them and none clamps them below vss, so the off PMOS there (gate at vdda) see
-5.24 V. Every device over vdda stands in signoff/pending with the attempts made on it.
+With both inputs at vdda the summing nodes fall to -1.32 V in hold, and their PMOS, whose gates
+rise only to the gate rail (at most 1.81 V here), see at most 3.13 V, against 5.24 V with their
+gates at vdda (commit 0c7fb97). caparray's devices over vdda come from nodes that edges push
+past the rails for a few ns. The bottom plates dip to -0.26 V at the start of a hold with the
+inputs at vss, from the input switch's channel charge and p2b's edge onto a plate that floats
+until the flip closes, against the gates at vdda of the bottom-plate reset and the flip PMOS. A
+per-device listing of the same bench (commit 873581c, before the amplifier was enlarged) reads
+the flip PMOS at 3.81 V, the output reset at 3.70 V (the flip NMOS releases its charge onto a
+railed output when p2 falls at the end of an overrange hold) and the well switches to vdda at
+3.64 V (po dips 42 mV below vss as it rises). On this design a copy of the bench reads the flip
+NMOS at 3.75 V, since p2 overshoots to 3.67 V while an output sits 86 mV below vss. In phasegen each slow 0.5u/2u pair drives a 10u or 6u latch gate, and when that device's
+drain falls its gate-drain capacitance pulls the pair's weak output about 1.3 V past the rail,
+worst at test-mode reset entry. The bootstrapped devices (xms, xmb, xmn1, xmgc) hold their gate
+on the boosted node over a bulk on vss, so their gate-to-bulk reaches 7.02 V (xms), and the
+boosted node's junctions (xmgd1's drain on g, the n-wells of xmc and xmpg on bt) reach 7.02 V
+against the substrate. These are printed and not limited, as in every bootstrapped switch. Every
+device over vdda stands in signoff/pending with the attempts made on it.
 
 5.4 Phases
 ----------
 
-The table below gives phasegen's timing into 0.5 pF loads at every corner (phasegen bench, `signoff
-sim` at each corner at commit 22c6dec, whose phasegen this design keeps, schematic; CI runs no
-bench without a row). The early edge is p1eb rising through 0.7 V, where the top-plate PMOS opens,
-since its source and n-well sit on vcm and 0.7 V is the highest vcm - |Vtp| of the corners. The
-gaps are taken between half-supply crossings of p1, po and p2 and the early edge, and gap_2o_reset
-is the gap from p2 to po where a test-mode reset begins in hold.
+The table below gives phasegen's timing at every corner (phasegen bench, `signoff sim` at each
+corner at commit 44b1523, schematic; CI runs no bench without a row). The phases drive 0.5 pF
+each, apart from p1eb and prstb_sum, which drive caparray's own switch gates from the gate rail.
+The early edge is p1eb rising through 0.7 V, where the top-plate PMOS opens, since its source
+and n-well sit on vcm and 0.7 V is the highest vcm - \|Vtp\| of the corners. The gaps are taken
+between half-supply crossings of p1, po and p2 and the early edge, and gap_2o_reset is the gap
+from p2 to po where a test-mode reset begins in hold. The edges of p1eb and prstb_sum are taken
+between 10 and 90 % of the rail.
 
 =======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
 corner   lead_p1e (ns)  gap_12 (ns)  gap_o2 (ns)  gap_21 (ns)  gap_2o (ns)  gap_2e (ns)  gap_2o_reset (ns)  edge_max (ns)
 =======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
-typ      3.55           2.47         2.46         2.99         2.90         2.84         2.82               0.82
-ss_cold  3.27           2.49         2.48         2.98         2.88         2.77         2.82               0.99
-ss_hot   5.52           3.80         3.79         4.65         4.50         4.38         4.38               1.29
-ff_cold  2.47           1.72         1.72         2.07         2.01         1.99         1.95               0.60
-ff_hot   4.19           2.69         2.68         3.30         3.21         3.18         3.08               0.83
+typ      3.49           2.47         2.46         2.99         2.90         2.59         2.82               0.82
+ss_cold  3.25           2.49         2.48         2.98         2.88         2.51         2.82               0.99
+ss_hot   5.49           3.80         3.79         4.65         4.49         4.06         4.38               1.29
+ff_cold  2.40           1.72         1.72         2.07         2.01         1.79         1.95               0.60
+ff_hot   4.10           2.69         2.68         3.30         3.21         2.93         3.09               0.83
 =======  =============  ===========  ===========  ===========  ===========  ===========  =================  =============
+
+The same bench prints the gate rail. One top-plate switch there sees its summing node step to
+vcm + 0.34 V with p2, and the bench reads how far its gate stands above that node through the
+hold (at least 0 is the target) and the current into the node once the step has passed, which
+includes the node's drain junction, forward-biased by 0.34 V to its n-well on vcm. The table
+below gives these at the five corners and at two crossings of the ranges (--at vdd).
+
+================  ========  ================  ================  ================  =============
+corner            rail (V)  dip at p1eb (mV)  gate margin (mV)  off current (nA)  lead_p1e (ns)
+================  ========  ================  ================  ================  =============
+typ               1.725     34.5              154               0.76              3.49
+ss_cold           1.650     27.2              85                0.81              3.25
+ss_hot            1.650     28.8              84                5.9               5.49
+ff_cold           1.800     42.3              221               0.55              2.40
+ff_hot            1.800     44.5              220               5.2               4.10
+ss_cold at 3.6 V  1.800     31.9              231               0.90              2.73
+ff_hot at 3.0 V   1.650     38.3              75                27.9              4.91
+================  ========  ================  ================  ================  =============
 
 The gaps are set by a slow inverter pair in each of the latch's two feedbacks. A MOS delay
 spreads about 2.5 times from ff_cold to ss_hot, so the gaps miss the block's 2 to 4 ns target
@@ -269,15 +347,15 @@ loops open through the reset, the same offset and a 20 us reset left the outputs
 ---------
 
 The plot below shows the held differential output after a full-scale rising step at ss_cold, the
-corner where the settle row is worst (161.5 uV), as its deviation from the value at 500 ns with the
-0.8 mV band from 400 ns (make plots at commit 0c7fb97, five leaves extracted). The tail after 120
+corner where the settle row is worst (162.9 uV), as its deviation from the value at 500 ns with the
+0.8 mV band from 400 ns (make plots at commit 44b1523, five leaves extracted). The tail after 120
 ns is the absorption of the sampling capacitors. The step at 518 ns is the SAR opening its switch.
 
 .. image:: settling.png
    :alt: held output deviation after a full-scale step, ss_cold
 
 The plot below shows the spectrum of the 64 coherent held samples at ff_hot, the corner where the
-sfdr row is worst (94.78 dB, make plots at commit 0c7fb97, five leaves extracted), with the aliased
+sfdr row is worst (97.55 dB, make plots at commit 44b1523, five leaves extracted), with the aliased
 third harmonic at bin 29 as the worst spur. With the n-wells of the output reset and the sense
 refresh on vcm the hot corners gave about 71 dB (CI run of 22c6dec), from their drain junctions
 forward-biased by full scale. The figures are taken at reltol 1e-4, which puts a numerical floor
@@ -292,17 +370,20 @@ at reltol 1e-5.
 
 Each block's shortest bench was also run once, outside CI, at the crossings of the
 specification's ranges (slow and cold at 3.6 V, fast and hot at 3.0 V, and the passives skewed
-against the transistors), on the schematic, by make crossings on the design of commit 22c6dec.
-doc/corners.rst lists the figures. Every figure meets its limit, target or window there, and
-phasegen's gaps lie between 2.12 and 3.93 ns. They have not been rerun since the output-side n-wells
-were switched, so the caparray and cmfb of section 5.1 are not covered there.
+against the transistors), on the schematic, by make crossings on the design of commit 44b1523.
+doc/corners.rst lists the figures. Every figure meets its limit, target or window there,
+phasegen's gaps lie between 2.12 and 3.93 ns, pm_diff is at least 74.0 deg and the settle bench
+reads at most 0.164 mV.
 
 5.8 CI time
 -----------
 
-The CI run of section 5.1 took 23 min 0 s of wall time and 10,094 s of user CPU (62 s of
-system time) on 8 cores, against 43 min 31 s and 19,490 s for the design before the output-side
-wells were switched (CI run of commit ec136d7) and against the ceiling of 60 minutes.
+The CI run of section 5.1 took 34 min 49 s of wall time and 15,306 s of user CPU (78 s of
+system time) on 8 cores, against 23 min 0 s and 10,094 s at commit 0c7fb97 and 43 min 31 s and
+19,490 s at commit ec136d7, and against the ceiling of 60 minutes and the aim of 30. The growth
+since 0c7fb97 comes from the larger hold amplifier, whose extracted netlist holds 215 devices
+against 127, so every whole-circuit time point costs more (sfdr's summed
+analysis time rose from 10,903 s to 16,638 s at about the same number of points).
 
 Two solver settings make the cut, both chosen from ngspice's own accounting (rusage all after
 each whole-circuit transient). ngspice lowers trtol from 7 to 1 for the whole circuit once it
@@ -337,21 +418,21 @@ overrange    ff_hot   1.8313 mV     1.8315 mV     113.1 before
 The table below gives each whole-circuit bench of the CI run with ngspice's own figures, summed
 over its runs (corners and mismatch samples). This ngspice build times an analysis by the clock,
 so under CI's load of about 20 simultaneous runs on 8 cores the analysis time exceeds the CPU
-that the run used. The 10,094 s of user CPU include every bench of the six configurations, the
+that the run used. The 15,306 s of user CPU include every bench of the six configurations, the
 four planted faults, the layout, extraction and the flow.
 
 ==========  ====  =================  ===============  ===============
 bench       runs  analysis time (s)  accepted points  rejected points
 ==========  ====  =================  ===============  ===============
-sfdr        10    10,903             711,374          210,079
-function    5     944                43,421           12,449
-tand        5     728                27,172           2,660
-settle      5     432                16,912           4,750
-overrange   5     425                32,884           9,504
-power       1     176                11,663           3,298
-tid         2     168                16,953           4,883
-droop       5     83                 4,796            768
-model       3     601                20,176           2,914
+sfdr        10    16,638             735,190          216,880
+function    5     1,618              45,078           13,019
+tand        5     970                27,279           2,702
+settle      5     753                17,536           4,988
+overrange   5     733                34,145           9,893
+power       1     273                12,032           3,412
+tid         2     326                17,595           5,042
+droop       5     141                4,892            742
+model       3     873                20,310           2,996
 ==========  ====  =================  ===============  ===============
 
 The model row counts the tan d deck that the model bench runs at its three corners, not its
@@ -517,7 +598,7 @@ later than the tan d deck, but both wait in the relaxed reset state, where nothi
 read from their own sample time, so the reads do not depend on it. The figure
 model.match_ratio is the worst over the six reads of the model's departure from the
 transistors' held error, divided by the larger of 10 % of that error and 50 uV. The planted
-fault holdamp_sink_mismatch (the n-side folding sink 36u against 40u) fails the row
+fault holdamp_sink_mismatch (the n-side folding sink 63u against 70u) fails the row
 function_typ.
 
 The table below gives the parameters and the figure at the three corners of the row model
@@ -526,9 +607,9 @@ The table below gives the parameters and the figure at the three corners of the 
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
 corner   Cs (fF)  branch (fF)  slew (V/us)  tau (ns)  offset (uV)  gain error (ppm)  droop (uV/us)  match_ratio
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
-typ      1003.4   1.758        4.47         30.3      -15.5        -146              0.021          0.107
-ss_cold  1102.2   1.932        3.40         33.3      -9.4         -142              0.063          0.084
-ff_cold  904.1    1.583        4.68         25.3      -24.0        -155              0.017          0.132
+typ      1003.4   1.758        4.53         14.7      -8.9         -198              0.021          0.099
+ss_cold  1102.2   1.932        3.38         17.3      -4.8         -178              0.075          0.126
+ff_cold  904.1    1.583        4.74         10.9      -14.3        -219              0.021          0.081
 =======  =======  ===========  ===========  ========  ===========  ================  =============  ===========
 
 The six reads at typ are given below, transistors against model.
@@ -616,8 +697,8 @@ with every terminal on one net are dropped) and its wiring capacitance (the CI r
 leaf        size               area        devices  wiring capacitance
 ==========  =================  ==========  =======  ===================
 bootswitch  96.4 x 29.2 um     2815 um2    13       127 fF
-caparray    112.0 x 122.1 um   13675 um2   40       469 fF
-holdamp     103.0 x 132.0 um   13601 um2   27       865 fF
+caparray    112.0 x 122.1 um   13675 um2   40       452 fF
+holdamp     192.8 x 132.0 um   25455 um2   27       1399 fF
 cmfb        72.0 x 96.1 um     6921 um2    15       185 fF
 bias        142.1 x 68.0 um    9659 um2    9        413 fF
 ==========  =================  ==========  =======  ===================

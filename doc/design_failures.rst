@@ -241,3 +241,55 @@ come from the schematic at the typical corner unless a note says otherwise.
        absorption branches and with nodesets on the wells, outputs and summing nodes, while
        Magic's own netlists and the schematic solved (model bench, ss_cold).
      - The drawn leaves are simulated as Magic extracts them.
+   * - p1eb too early from the gate rail
+     - With the top-plate switches' gates moved to the gate rail (1.65 to 1.8 V), p1eb's 8u
+       pull-down brought it down to 0.7 V, the top-plate switches' threshold, sooner after p2
+       fell than it did from vdda, which shortened the gap from p2 to the top-plate switch.
+     - The pull-down is 3u. Every gap minimum and maximum of the phasegen bench is back at its
+       value before the rail (phasegen bench, five corners and the two crossings, schematic).
+   * - Bottom-plate reset over vdda at the bottom rail
+     - With the summing nodes' gates on the rail, caparray's worst device became the bottom-plate
+       reset xmzbn at 3.915 V: with both inputs at vss a bottom plate dips to -0.315 V about
+       6 ns into hold, while its gate sits at vdda. The dip comes from the input switch's
+       channel charge and p2b's edge, both onto a plate that floats until the flip closes.
+       Two PMOS in series, the one on the plate gated by prstb_sum (the rail level) and the one
+       on vcm by prstb, brought it to 2.07 V (make stress, ff_cold, schematic, commit 873581c),
+       but the node between them rests on the leakage of two off devices, and CI at commit
+       d4c9846 found no operating point in three runs at typ (overrange, an sfdr mismatch
+       sample, and the bootswitch configuration's hold bench). The same netlists with a single
+       device solved, and a nodeset on the middle node mended two of the three.
+     - Not kept. The reset is a single PMOS gated by prstb again, and the item stands in
+       signoff/pending with the attempt.
+   * - Output common mode 5 mV low after the pair was enlarged
+     - The first cut of the larger amplifier drew its tail and folding sinks with 10 um fingers
+       against the 5 um fingers of their references, so the narrow-width threshold shift moved
+       the currents by a few uA and the output common mode sat 4.4 to 5.8 mV below vcm.
+     - Every mirror output keeps the 5 um fingers of its reference: -0.05 to -0.58 mV (pm
+       bench, five corners).
+   * - Operating point lost with the larger amplifier extracted
+     - With holdamp extracted at typ the tid bench's operating point failed after gmin and
+       source stepping, every node NaN, while the same netlist without its wiring capacitors
+       solved. The amplifier's nc and pb feed each other and can rest at zero current, and the
+       wiring capacitors only changed the solver's path from a zero start.
+     - benches/th_bench.inc starts nc at 1.1 V, which finds the solution that the other runs
+       found (nc 1.147 V at typ).
+   * - tid row over its limit with every leak counted
+     - The tid bench first left out the test mux's NMOS and held its input still through hold.
+       Counting the mux and moving the input 20 ns into each hold gave 4.27 mV at typ and
+       4.66 mV at ss_hot (extracted), against 3.5 mV, since the loop holds each output only to
+       1/(gm beta), 2.37 kOhm at ss_hot. The terms add linearly: 1.19 mV without leaks, 1.95 to
+       2.61 mV for the input switches with the input moving, 1.43 mV for the mux, none for the
+       cmc refresh (ss_hot, schematic).
+     - The amplifier's pair is 240u/0.4u on a 240 uA tail, which brings 1/(gm beta) to 0.99 kOhm
+       (ss_hot, holdamp extracted) and tid to 2.53 mV at ss_hot.
+   * - Flip and output-reset devices over vdda in overrange
+     - The bottom plates dip below vss at the start of a hold with the inputs at vss, p2
+       overshoots to 3.67 V, the flip NMOS releases its channel charge onto a railed output at
+       the end of an overrange hold, and po dips 42 mV below vss as it rises. caparray's flip
+       PMOS, flip NMOS, output reset and well switches read 3.64 to 3.81 V against vdda. Three
+       attempts on p2's final stage moved the flip NMOS from 3.75 V to 3.74 V at best, and a
+       slower p2 fall left the stress deck without an operating point.
+     - Not fixed. Twelve attempts were run on copies of the stress deck (ff_cold, schematic),
+       the best 3.599 V for the output reset with a slower p2 fall and a 10u flip NMOS. That is
+       0.6 mV inside vdda, and the halved flip was not run against its 280 Ohm target, so it
+       was not kept. The items stand in signoff/pending with their attempts.

@@ -11,20 +11,21 @@ polder-hold design review
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases
 by hand against the specification. A second reading of the plan added cases S1 to S3. The whole
-circuit, its benches and its waveforms were then read at the typical corner, which gave V1 to V6,
-and the layout step was read against the netlists and the kit's Magic generators before it was
-drawn, which gave V7 to V11. Once every row of the specification stood, the finished design was
-reviewed again with runs on copies of the project (W1 to W8), and the changed plan was read once
-more against the netlists (P1 to P4). Building the changes gave D1 to D5. The design with its
-five drawn leaves was then reviewed with runs on copies (E1 to E5), and its changed plan read by
-hand (Q1 to Q4), with a row for CI's time (C1). Each finding is listed with its failing case,
-severity, fix and the test or run that covers it. Figures in the failing cases of R1 to S3 and
-Q1 to Q4 are the reviewers' hand calculations or the runs that they name, those of V1 to W8, D1
-to D5, E1 to E5 and C1 come from the runs named there, and figures in the last column come from
-the named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their
-layout and the other blocks as schematics, "five leaves extracted" one with bootswitch,
-caparray, holdamp, cmfb and bias extracted and phasegen and testmux as schematics. "The final
-CI run" is the run that the datasheet's section 5 names.
+circuit, its benches and its waveforms were then read at the typical corner, which gave V1 to
+V6, and the layout step was read against the netlists and the kit's Magic generators before it
+was drawn, which gave V7 to V11. Once every row of the specification stood, the finished design
+was reviewed again with runs on copies of the project (W1 to W8), and the changed plan was read
+once more against the netlists (P1 to P4). Building the changes gave D1 to D5. The design with
+its five drawn leaves was then reviewed with runs on copies (E1 to E5), and its changed plan
+read by hand (Q1 to Q4), with a row for CI's time (C1). E2, E4 and Q3 were built after the
+others. Each finding is listed with its failing case, severity, fix and the test or run that
+covers it. Figures in the failing cases of R1 to S3 and Q1 to Q4 are the reviewers' hand
+calculations or the runs that they name, those of V1 to W8, D1 to D5, E1 to E5 and C1 come from
+the runs named there, and figures in the last column come from the named bench. "Extracted core"
+marks a run with bootswitch and caparray extracted from their layout and the other blocks as
+schematics, "five leaves extracted" one with bootswitch, caparray, holdamp, cmfb and bias
+extracted and phasegen and testmux as schematics. "The final CI run" is the run that the
+datasheet's section 5 names.
 
 2 Findings
 ==========
@@ -329,13 +330,13 @@ The table below lists every finding.
      - phasegen bench at every corner (signoff sim at commit 22c6dec): overlap 0,
        gap_2o_reset_ns 1.95 to 4.38 ns, po_exit_min_v at vdda
    * - D1
-     - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + |Vtp|
+     - The plan takes the top-plate PMOS's early edge as p1eb rising through vcm + \|Vtp\|
        (1.9 V). A PMOS whose source and n-well sit on vcm conducts only while its gate is below
-       vcm - |Vtp|, so it opens as p1eb passes about 0.5 to 0.7 V (DC run of 20u/0.45u at typ:
+       vcm - \|Vtp\|, so it opens as p1eb passes about 0.5 to 0.7 V (DC run of 20u/0.45u at typ:
        under 0.1 uA above 0.7 V).
      - minor
      - The phasegen bench takes the early edge, and the gap to p2's fall, at p1eb = 0.7 V, the
-       highest vcm - |Vtp| of the corners.
+       highest vcm - \|Vtp\| of the corners.
      - phasegen bench at every corner (signoff sim at commit 22c6dec): lead_p1e_ns 2.47 to
        5.52 ns
    * - D2
@@ -391,6 +392,23 @@ The table below lists every finding.
        ss_cold (function bench, schematic) the wells reach vcm within 1 mV 20 ns into track and
        the outputs end track 0.1 mV from vcm as before, function 1.1457 mV against 1.1451 mV;
        caparray and cmfb configurations (DRC, LVS, hold_error and pm_cm)
+   * - E2
+     - With both inputs at vdda the summing nodes sit at -1.63 V in hold at ff_cold, so the off
+       PMOS there (xmztn, xmtn), gates at vdda, see 5.24 V (make stress, commit 0c7fb97). A
+       junction clamp to vss alone leaves 4.2 V.
+     - serious
+     - The gates of the four summing-node PMOS rise only to a gate rail at vcm + (vdda - vcm)/4
+       (gaterail: an rppd divider from vdda to vcm, 8 pF of cap_cmim), through p1eb and a new
+       prstb_sum from final stages on the rail in phasegen. prstb keeps its full swing for the
+       bottom-plate reset, whose drains reach vdda. caparray gains the port prstb_sum and is
+       redrawn. The bottom-plate reset (3.86 V, from the plates' dip below vss at the start of
+       a hold) stays open in signoff/pending, since a series pair that held it to 2.07 V left
+       three of CI's operating points unsolvable (design failures).
+     - make stress at commit 44b1523 (ff_cold, schematic): summing-node gates 3.13 V to their
+       summing node (lowest summing node -1.32 V); phasegen bench at the five corners and the
+       two crossings (schematic, commit 44b1523): gate 75 to 231 mV above a summing node at
+       vcm + 0.34 V, rail dip 27 to 45 mV at p1eb's edge, lead_p1e 2.40 to 5.49 ns; startup,
+       overrange_recovery and power rows in the final CI run
    * - E3
      - phasegen's slow 0.5u/2u pairs drive the latch's 10u and 6u gates, so p2_d reaches
        -1.28 V at every track-to-hold edge and po_d -1.39 V at test-mode reset entry (4.88 V on
@@ -401,6 +419,16 @@ The table below lists every finding.
        ways, and the best (4.24 V) left seven operating points of CI unsolvable (design
        failures), so phasegen keeps its slow pairs and the item stands open.
      - make stress (ff_cold, schematic, commit 0c7fb97): phasegen's worst device 4.99 V (xmf4) at test-mode reset entry and 4.88 V (xmf8) in conversion; signoff/pending row device-overstress
+   * - E4
+     - The tid bench left out the test mux's NMOS (2.41 mV at typ, 3.02 mV at ss_hot with them)
+       and held its input still through hold, so the leak across the input switch saw about
+       0 V (2.94 mV at typ with the input moving 20 ns into hold).
+     - serious
+     - The tid bench counts 1.5 MOhm across the input switches, the test mux's NMOS and the cmc
+       refresh, with the input moving to its next level 20 ns into each hold; the function
+       bench keeps its levels, from the same sources. With every leak counted the design gave
+       4.27 mV at typ and 4.66 mV at ss_hot (extracted), so the amplifier was enlarged (Q3).
+     - tid_error in the final CI run: 2.46 mV at typ and 2.53 mV at ss_hot
    * - E5
      - The project stated that only PMOS touch the held charge and the output, that the tid
        bench covers every NMOS off in hold, and wrong causes for the stress of phasegen, cmfb
@@ -428,6 +456,21 @@ The table below lists every finding.
      - The well switch to vcm is a PMOS, 2.46 V against 3.62 V for the NMOS first drawn. The
        other devices are listed with their attempts.
      - make stress (ff_cold, schematic, commit 0c7fb97): cmfb 3.96 V (xmhpp), testmux 3.71 V (xmpn), the well switches to vdda 3.64 V (xmwsp), and in a per-device listing of the same bench at ab9db0b xmfnp 3.81 V and xmrp 3.70 V; signoff/pending row device-overstress
+   * - Q3
+     - The tid terms add to about 4.6 mV at ss_hot (schematic) against 3.5 mV, and doubling the
+       pair raises gm beta only 1.78 times. The bench's SAR load resets its top plate through an
+       NMOS, the study's own failing device.
+     - serious
+     - The SAR load's top-plate reset is a PMOS whose n-well is on vcm during the reset and on
+       vdda otherwise, and the datasheet's SAR interface rules forbid an NMOS on the SAR's top
+       plates. holdamp's pair is 240u/0.4u on a 240 uA tail (70u and 80u folding sinks), chosen
+       from a sweep of 1/(gm beta) against tail current and width; the amplifier draws 341 uA
+       against its 350 uA target, and holdamp is redrawn. A series-shunt input switch, run as a
+       resistor stand-in, took tid from 2.53 to 2.47 mV and was not built.
+     - terms at ss_hot (tid bench copies, schematic): input switches 1.95 to 2.61 mV, mux
+       1.43 mV, cmc refresh 0, NMOS SAR reset 1.43 mV; 1/(gm beta) at ss_hot 2.37 to 0.99 kOhm
+       (pm deck copy, holdamp extracted); final CI run: tid_error 2.46 and 2.53 mV,
+       pm_diff 67.70 deg and pm_cm 83.38 deg at 2 pF (82.95 and 88.48 at 10 pF), power 1.23 mW
    * - Q4
      - At CI's reltol 1e-4 a held value can move by about 90 uV, a floor near 77 dB, so CI
        cannot show the switches' -78 dBc budget at the hot corners.

@@ -8,15 +8,19 @@ amplifier in flip-around, so the held output equals the sampled input with no ca
 Every switch on the amplifier's summing nodes, and every reset of the outputs and of the CMFB's
 sense plates, is a PMOS, so the radiation-induced leakage of NMOS switches does not drain the held
 charge there. Two NMOS stay beside the signal while off in hold, the bootstrapped input switches on
-the bottom plates and the test mux on the outputs. A sequencer in SystemVerilog on sg13g2_stdcell
-at 1.2 V runs conversion mode and a production test mode, in which a tester measures the dielectric
-absorption of the sampling capacitors as a loss tangent.
+the bottom plates and the test mux on the outputs, and the tid bench counts both with the input
+moving through hold. The summing-node PMOS take their gates' high level from an on-chip rail at
+vcm + (vdda - vcm)/4, so no off switch there sees more than vdda with the input at either rail.
+A sequencer in SystemVerilog on sg13g2_stdcell at 1.2 V runs conversion mode and a production test
+mode, in which a tester measures the dielectric absorption of the sampling capacitors as a loss
+tangent.
 
 ## 1 Block diagram
 
 The signal path and the phase generation are shown below. Each block is one subcircuit under
 spice/, and five of them (bootswitch, caparray, holdamp, cmfb and bias) are drawn and simulated
-from their extracted layout.
+from their extracted layout. gaterail, the rppd divider that sets the summing-node switches' gate
+level, feeds phasegen.
 
 ```
  vinp --Rs--> bootswitch --+                       +--> outp --> SAR 2 pF --+
@@ -24,7 +28,7 @@ from their extracted layout.
                                   ^  ^         ^  ^
  vcm (1.2 V reference) -----------+  |  cmfb --+  +-- bias (constant gm, start-up)
                                      |
- clk_s, clk --> sequencer (1.2 V) --trk, rst, tmx--> kit buffers --> phasegen (3.3 V)
+ clk_s, clk --> sequencer (1.2 V) --trk, rst, tmx--> kit buffers --> phasegen (3.3 V) <-- gaterail
                                                        p1, p1e, p2, po, prst, ptm and complements
 ```
 
@@ -33,43 +37,43 @@ from their extracted layout.
 The table below gives each row of the specification and of the project at the typical corner
 and at its worst corner, with every drawn leaf extracted (capacitance only) and phasegen and
 testmux as schematics. All figures come from `bash .ci/run` in a fresh clone of commit
-0c7fb97, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
+44b1523, which ended with SIGNOFF PASS for all six configurations. doc/datasheet.rst gives
 every row at every corner.
 
 | row | limit | typ | worst | where |
 |---|---|---|---|---|
-| function_typ | <= 3.5 mV | 1.11 | 1.11 | typ |
-| function | <= 3.5 mV | 1.11 | 1.17 | ff_hot |
-| settle | <= 0.8 mV | 0.161 | 0.162 | ss_cold |
-| sfdr | >= 64 dB | 108.1 | 94.78 | ff_hot |
-| sfdr_mismatch | >= 64 dB | 106.3 | 106.3 | typ sample 5 |
-| sfdr_typ (stretch) | >= 70 dB | 108.1 | 108.1 | typ |
-| droop | <= 0.5 mV | - | 0.0044 | ff_hot sample 1 |
-| tand | <= 20 % | 0.737 | 0.944 | ss_cold |
-| tand_hot (stretch) | <= 20 % | - | 0.833 | ss_hot |
-| pm_diff | >= 55 deg | 82.21 | 81.49 | ff_cold cload=2p |
-| pm_cm | >= 55 deg | 85.71 | 85.49 | ss_cold cload=2p |
-| startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
-| power | <= 2.5 mW | 0.755 | 0.755 | typ |
-| model | <= 1.0 | 0.107 | 0.132 | ff_cold |
+| function_typ | <= 3.5 mV | 1.17 | 1.17 | typ |
+| function | <= 3.5 mV | 1.17 | 1.24 | ff_hot |
+| settle | <= 0.8 mV | 0.162 | 0.163 | ss_cold |
+| sfdr | >= 64 dB | 102.0 | 97.55 | ff_hot |
+| sfdr_mismatch | >= 64 dB | 102.7 | 102.7 | typ sample 4 |
+| sfdr_typ (stretch) | >= 70 dB | 102.0 | 102.0 | typ |
+| droop | <= 0.5 mV | - | 0.0009 | ff_hot sample 4 |
+| tand | <= 20 % | 0.639 | 1.01 | ss_cold |
+| tand_hot (stretch) | <= 20 % | - | 0.626 | ss_hot |
+| pm_diff | >= 55 deg | 68.45 | 67.70 | ff_cold cload=2p |
+| pm_cm | >= 55 deg | 83.87 | 83.38 | ss_cold cload=2p |
+| startup | <= 5 us | 0.126 | 0.216 | ss_hot |
+| power | <= 2.5 mW | 1.23 | 1.23 | typ |
+| model | <= 1.0 | 0.0985 | 0.126 | ss_cold |
 | logic | <= 0 | 0 | 0 | typ |
 | flow_slack_slow | >= 0 ns | 0.391 | 0.391 | typ |
 | flow_slack_fast | >= 0 ns | 0.132 | 0.132 | typ |
 | flow_violations | <= 0 | 0 | 0 | typ |
-| sar_capture | <= 3.5 mV | 1.02 | 1.02 | typ |
-| reset_exit | <= 330 mV | 3.76 | 4.93 | ff_hot |
-| overrange_recovery | <= 3.5 mV | 1.71 | 1.83 | ff_hot |
-| tid_error | <= 3.5 mV | 1.11 | 1.15 | ss_hot |
-| noise_estimate | <= 200 uV | 126.8 | 153.9 | ff_hot |
-| bootswitch: hold_error | <= 3.5 mV | 0.873 | 0.958 | ff_hot |
-| caparray: hold_error | <= 3.5 mV | 0.882 | 0.965 | ff_hot |
-| holdamp: pm_diff | >= 55 deg | 81.38 | 80.52 | ff_cold cload=2p |
-| cmfb: pm_cm | >= 55 deg | 85.87 | 85.65 | ss_cold cload=2p |
-| bias: startup | <= 5 us | 0.022 | 0.0399 | ss_cold |
+| sar_capture | <= 3.5 mV | 1.16 | 1.16 | typ |
+| reset_exit | <= 330 mV | 1.82 | 2.29 | ff_hot |
+| overrange_recovery | <= 3.5 mV | 1.77 | 1.92 | ff_hot |
+| tid_error | <= 3.5 mV | 2.46 | 2.53 | ss_hot |
+| noise_estimate | <= 200 uV | 121.0 | 146.7 | ff_hot |
+| bootswitch: hold_error | <= 3.5 mV | 1.00 | 1.12 | ff_hot |
+| caparray: hold_error | <= 3.5 mV | 1.01 | 1.14 | ff_hot |
+| holdamp: pm_diff | >= 55 deg | 66.74 | 65.83 | ff_cold cload=2p |
+| cmfb: pm_cm | >= 55 deg | 83.74 | 83.18 | ss_cold cload=2p |
+| bias: startup | <= 5 us | 0.126 | 0.216 | ss_hot |
 
 Every row holds its limit. The items still open (device stress in overrange and in phasegen,
-phasegen's gap window, the summing nodes with both inputs at vdda, the typical run of the sfdr
-target at reltol 1e-5) are listed in signoff/pending, which CI prints.
+phasegen's gap window, the typical run of the sfdr target at reltol 1e-5) are listed in
+signoff/pending, which CI prints.
 
 ## 3 Set-up and test
 
