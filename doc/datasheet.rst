@@ -446,25 +446,25 @@ kept (design failures).
 make sfdr-precise runs the sfdr bench outside CI at reltol 1e-5 (the variable reltol of
 signoff/spice.toml, set with -D) at ss_hot and ff_hot and at typ with two fixed-seed mismatch
 samples, five leaves extracted, so that the switches' budget of -78 dBc can be read above the
-numerical floor of CI's reltol 1e-4. The table below gives its figures at commit 0c7fb97 beside
-CI's.
+numerical floor of CI's reltol 1e-4. The table below gives its figures at commit 44b1523 beside
+CI's at the same commit, and those of commit 0c7fb97 before the larger amplifier.
 
-=====================  ==============  ==============
-run                    reltol 1e-5     reltol 1e-4 (CI)
-=====================  ==============  ==============
-ss_hot                 98.78 dB        96.30 dB
-ff_hot                 91.78 dB        94.78 dB
-typ, sample 1          102.06 dB       106.94 dB
-typ, sample 2          101.72 dB       107.18 dB
-typ, nominal           no figure       108.08 dB
-=====================  ==============  ==============
+=============  =============  ==================  =============
+run            1e-5, 44b1523  1e-4 (CI), 44b1523  1e-5, 0c7fb97
+=============  =============  ==================  =============
+ss_hot         99.69 dB       100.8 dB            98.78 dB
+ff_hot         98.47 dB       97.55 dB            91.78 dB
+typ, sample 1  101.43 dB      108.08 dB           102.06 dB
+typ, sample 2  107.25 dB      106.13 dB           101.72 dB
+typ, nominal   no figure      102.0 dB            no figure
+=============  =============  ==================  =============
 
 Every figure lies above 78 dB, so the distortion of the whole path, and with it that of the
-switches, stays below their budget of -78 dBc at both hot corners with about 14 dB to spare. The
-nominal typ run found no operating point at reltol 1e-5 (gmin and source stepping and the transient
-start all failed), so the target ends in an error and the item stands in signoff/pending. At ff_hot
-the finer tolerance reads 3 dB below CI's figure, so CI's sfdr near 95 dB carries a few dB of
-numerical error.
+switches, stays below their budget of -78 dBc at both hot corners with about 20 dB to spare. The
+nominal typ run found no operating point at reltol 1e-5 at either commit (gmin and source
+stepping and the transient start all failed), so the target ends in an error and the item stands
+in signoff/pending. The two tolerances differ by up to 7 dB in one typ sample, so CI's sfdr above
+100 dB carries several dB of numerical error.
 
 6 Noise
 =======
