@@ -46,7 +46,7 @@ xcd16  vss    vss    cap_cmim w=12.85u l=12.85u
 * Only PMOS touch the summing nodes, each with vcm as its far end and its
 * n-well on vcm. A well on vdda leaves 6 MOhm at ss_cold through body effect.
 * Their gates rise only to the gate rail, vcm + (vdda - vcm) / 4, because the summing nodes
-* fall to about -1.6 V in hold with both inputs at vdda.
+* fall below vss in hold with both inputs at vdda (-1.32 V at ff_cold in the stress probe).
 * 20u/0.45u ng=4: about 0.9 kOhm at ss_cold, 0.9 ns on 1 pF
 xmtp   sump   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
 xmtn   sumn   p1eb   vcm    vcm    sg13_hv_pmos w=20u  l=0.45u ng=4
