@@ -96,9 +96,11 @@ ctn atn 0 10p
 .tran 2n {tstop}
 
 .control
-save v(vdda) v(vsp) v(vsn) v(atp) v(atn) v(xdut.xana.p1) v(xdut.xana.p1e) v(xdut.xana.p2)
+save v(vdda) v(vddd) v(vsp) v(vsn) v(atp) v(atn) v(clk) v(xdut.xana.p1) v(xdut.xana.p1e) v(xdut.xana.p2)
++ v(xdut.xana.ptm)
 run
 let half = v(vdda)[0]/2
+let half_logic = v(vddd)[0]/2
 let p1 = v(xdut.xana.p1)
 let p1e = v(xdut.xana.p1e)
 let p2 = v(xdut.xana.p2)
@@ -122,6 +124,20 @@ meas tran held find vtest at=$&read_time
 let held_v = held
 let sampled_v = sampled
 let error_uv = (held - sampled)*1e6
+
+* Read window. The clk edge that ends the hold opens the test mux before p2 falls, and the
+* mux's charge then steps the pins, which keep it on the tester's 10 pF.
+let edge_search = hold_end - 50e-9
+meas tran end_edge when v(clk)=$&half_logic rise=1 td=$&edge_search
+meas tran mux_open when v(xdut.xana.ptm)=$&half fall=1 td=$&edge_search
+let window_us = (end_edge - sample_time)*1e6
+let mux_open_ns = (mux_open - end_edge)*1e9
+let p2_fall_ns = (hold_end - end_edge)*1e9
+let after_time = hold_end + 100e-9
+meas tran after find vtest at=$&after_time
+let after_v = after
+let step_uv = (after - held)*1e6
 print ts_ns th_us read_us sampled_v held_v error_uv
+print window_us mux_open_ns p2_fall_ns after_v step_uv
 .endc
 .end

@@ -141,8 +141,15 @@ proc testmode::model_params {corner folder} {
 }
 
 # The product sequencer, with its full reset, around the model
+# One folder a run, so that runs at other corners, codes or levels can go side by side
+proc testmode::run_folder {settings} {
+    return [format "build/testmode/%s-%s-ts%d-th%d-%s" [dict get $settings view] \
+        [dict get $settings corner] [dict get $settings ts_cycles] \
+        [dict get $settings th_cycles] [dict get $settings level]]
+}
+
 proc testmode::run_model {settings} {
-    set folder build/testmode
+    set folder [run_folder $settings]
     file mkdir $folder
     set plusargs [model_params [dict get $settings corner] $folder/params]
     puts "testmode: model parameters [join $plusargs]"
@@ -169,15 +176,20 @@ proc testmode::run_model {settings} {
 
 # The whole circuit from the DC reset state, through signoff so that the drawn leaves are extracted
 proc testmode::run_transistors {settings} {
-    lassign [signoff_sim testmode [dict get $settings corner] build/testmode/run [list \
+    lassign [signoff_sim testmode [dict get $settings corner] [run_folder $settings] [list \
         --at ts_cycles=[dict get $settings ts_cycles] \
         --at th_cycles=[dict get $settings th_cycles] \
         --at level_v=[dict get $settings level]]] run text
-    set figures [read_figures $text {ts_ns th_us read_us sampled_v held_v}]
+    set figures [read_figures $text \
+        {ts_ns th_us read_us sampled_v held_v window_us mux_open_ns p2_fall_ns after_v}]
     return [dict create ts_s [expr {[dict get $figures ts_ns] * 1e-9}] \
         th_s [expr {[dict get $figures th_us] * 1e-6}] \
         read_s [expr {[dict get $figures read_us] * 1e-6}] \
-        sampled_v [dict get $figures sampled_v] held_v [dict get $figures held_v]]
+        sampled_v [dict get $figures sampled_v] held_v [dict get $figures held_v] \
+        window_s [expr {[dict get $figures window_us] * 1e-6}] \
+        mux_open_s [expr {[dict get $figures mux_open_ns] * 1e-9}] \
+        p2_fall_s [expr {[dict get $figures p2_fall_ns] * 1e-9}] \
+        after_v [dict get $figures after_v]]
 }
 
 proc testmode::report {settings result} {
@@ -191,6 +203,17 @@ proc testmode::report {settings result} {
     puts [format "held_v    = %.6f" [dict get $result held_v]]
     puts [format "error_uv  = %.1f" \
         [expr {([dict get $result held_v] - [dict get $result sampled_v]) * 1e6}]]
+    if {![dict exists $result window_s]} {
+        return
+    }
+
+    # read window on the transistors, from the sampling instant to the clk edge ending the hold
+    puts [format "window_us   = %.4f" [expr {[dict get $result window_s] * 1e6}]]
+    puts [format "mux_open_ns = %.2f" [expr {[dict get $result mux_open_s] * 1e9}]]
+    puts [format "p2_fall_ns  = %.2f" [expr {[dict get $result p2_fall_s] * 1e9}]]
+    puts [format "after_v     = %.6f" [dict get $result after_v]]
+    puts [format "step_uv     = %.1f" \
+        [expr {([dict get $result after_v] - [dict get $result held_v]) * 1e6}]]
 }
 
 proc testmode::main {arguments} {
