@@ -110,7 +110,8 @@ vinp, vinn   in   input, vcm +- 0.45 V per side, 1.8 Vpp differential full scale
 vcm          in   1.2 V reference, common mode of input and output; sinks 7.8 to 13.1 uA
                   through the gate rail
 outp, outn   out  held output to the SAR, common mode vcm
-atp, atn     out  test pins, the held output through the test mux in test mode
+atp, atn     out  test pins, the held output through the test mux in test mode, valid
+                  until the clk edge that ends the hold (section 7)
 clk_s        in   sample clock, 1 MHz, high 450 ns (track) and low 550 ns (hold)
 clk          in   sequencer clock, 10 MHz
 rst_n        in   logic reset, active low
@@ -506,7 +507,7 @@ phase    length              state of the analog part
 =======  ==================  ===========================================================
 reset    5010 cycles         both plates of every Cs on vcm (prst), outputs on vcm and CMFB refreshed (po)
 track    ts (1 to 10)        bottom plates on the input, outputs reset, test mux on (tmx)
-hold     th (8 to 512)       flip-around, test mux on, the tester reads atp - atn
+hold     th (8 to 512)       flip-around, test mux on, the tester reads atp - atn before the hold's last clk edge
 =======  ==================  ===========================================================
 
 The reset lasts at least 500 us, so every absorption branch has relaxed (501.38 us from the
@@ -514,6 +515,41 @@ start's edge to the track in the sequencer testbench). The test mux is on from t
 track, so the output reset presets atp and atn to vcm before the hold, and every hold drives the
 tester's 10 pF from the same start. A start with ts outside 1 to 10, th outside 8 to 512, or
 during a measurement is ignored, and both codes are latched with the start.
+
+The tester must read atp - atn inside the hold, before the clk edge that ends it. That edge
+opens the test mux about 2 ns later and before p2 falls, and the charge that the opening mux
+injects then steps atp - atn by about 2 mV, with the sign of the level. The tester's 10 pF keep that step
+until the next track. The sampling instant (p1e falling) follows the clk edge that starts the
+hold by 2.4 to 3.0 ns, so a read at TH after the sampling instant needs a hold of at least
+TH/100 ns + 1 cycles. The tan d row's reads at 0.8, 3.2 and 12.8 us are taken in one hold of
+129 cycles or more for each level (the tan d bench holds for 130). An 8-cycle hold ends 0.797 us
+after its sampling instant, below the fit's shortest th of 0.8 us. The grid's 51.2 us point can
+only be read in the last cycle of a 512-cycle hold, and the readings then carry the time
+actually read as th_s.
+
+The table below gives the read window of one measurement at each level (make testmode
+VIEW=transistors TS=100n TH=12.8u LEVEL=0.9 and LEVEL=-0.9 at commit 747a7bc, five leaves
+extracted). Times are counted from the clk edge that ends the hold, the held error is read
+20 ns before p2 falls, and the step is the change of atp - atn from that read to 100 ns after
+p2 falls.
+
+=======  ==========  ===========  =========  ========  ===========  ===========  ===========  ===========
+corner   sampling    read         mux opens  p2 falls  held error   held error   step         step
+         delay (ns)  window (us)  (ns)       (ns)      +0.9 V (uV)  -0.9 V (uV)  +0.9 V (uV)  -0.9 V (uV)
+=======  ==========  ===========  =========  ========  ===========  ===========  ===========  ===========
+typ      2.7         12.7973      2.09       4.10      -3525.1      +3503.2      +2017.3      -2021.3
+ss_cold  3.0         12.7970      2.33       4.33      -3509.6      +3502.4      +1725.3      -1728.7
+ff_cold  2.4         12.7976      1.87       3.28      -3542.9      +3508.7      +2203.6      -2206.9
+=======  ==========  ===========  =========  ========  ===========  ===========  ===========  ===========
+
+Reads that all fall after their holds carry the same step at every th, so it lands in the fit's
+intercept and not in tan d. A mix of reads inside and after the hold does move tan d. Readings
+put together from single holds of 9, 32 and 128 cycles at each level (make testmode
+VIEW=transistors as above, read 20 ns before p2 falls or 100 ns after it) were fitted with make
+tandelta READINGS. At typ all reads inside the hold fit to tan d = 1.2033e-3 (+0.28 %) and all
+reads after it to 1.2056e-3 (+0.47 %), but with only the 12.8 us read after its hold the fit
+gives -1.92e-4 and stops on a flipped sign. At ff_cold the three fits give 1.2028e-3 (+0.23 %),
+1.2053e-3 (+0.44 %) and -3.21e-4.
 
 The tester's fit (tools/tandelta.tcl) differences the held errors (held output less sampled
 input) of two input levels at each (ts, th) and regresses them on ln((ts + th)/ts) with an
@@ -531,7 +567,8 @@ make testmode TS=100n TH=51.2u              the product sequencer (5010-cycle re
                                             CORNER, printing the tester pins' held voltage at the end of
                                             the hold with the measured ts and th
 make testmode ... VIEW=transistors          the whole circuit at CORNER from the DC reset state, five
-                                            leaves extracted (benches/testmode.sp)
+                                            leaves extracted (benches/testmode.sp), also printing the
+                                            read window and the pins' step after the hold
 make tandelta READINGS=tm.csv               the fit of the tester's readings (level_v,ts_s,th_s,error_v)
 make tandelta                               the model's readings over the whole tester grid at CORNER,
                                             fitted, against the ln law and the branches alone
@@ -545,22 +582,24 @@ operating point with rst asserted, which is the relaxed state that the product's
 and runs a sequencer build with a 4-cycle reset, so that a run costs the hold and not 500 us.
 
 The table below gives one measurement at typ, +0.9 V differential, TS 100 ns and TH 51.2 us, in
-both views (make testmode, then make testmode VIEW=transistors, at commit 22c6dec).
+both views (make testmode, then make testmode VIEW=transistors, at commit 747a7bc). The read is
+counted from the sampling instant.
 
-===========  ========  ========  ==========  ==========
-view         ts        th        held        held error
-===========  ========  ========  ==========  ==========
-model        100.0 ns  51.20 us  0.895665 V  -4335.0 uV
-transistors  103.3 ns  51.20 us  0.895665 V  -4335.0 uV
-===========  ========  ========  ==========  ==========
+===========  ========  ===========  ===========  ==========  ==========
+view         ts        th           read         held        held error
+===========  ========  ===========  ===========  ==========  ==========
+model        100.0 ns  51.2000 us   51.2000 us   0.895625 V  -4375.0 uV
+transistors  103.3 ns  51.1961 us   51.1814 us   0.895616 V  -4384.0 uV
+===========  ========  ===========  ===========  ==========  ==========
 
 The transistors' track is 3.3 ns longer than the code's, because the phase generator's p1 falls
-after the sequencer's edge. The read is at the end of the hold (20 ns before p2 falls on the
-transistors).
+after the sequencer's edge, and their th is p2's width. The model reads its pins when tmx falls,
+at the clk edge that ends the hold, since it leaves out the test mux's charge. The transistors
+are read 20 ns before p2 falls, 16 ns before that edge.
 
-make tandelta at typ (commit 22c6dec) fits the model's 56 readings (ts 1, 2, 5 and 10 cycles, th
-8 to 512 cycles, +-0.9 V) to tan d = 1.163e-3, -3.09 % against the bench value of 1.2e-3, with
-an intercept of -345 uV. The same grid with the model's static error and droop set to 0, which
+make tandelta at typ (commit 747a7bc) fits the model's 56 readings (ts 1, 2, 5 and 10 cycles, th
+8 to 512 cycles, +-0.9 V) to tan d = 1.163e-3, -3.10 % against the bench value of 1.2e-3, with
+an intercept of -439 uV. The same grid with the model's static error and droop set to 0, which
 leaves the five branches alone, fits to the same tan d, so the whole departure from the law is
 the branches' own. Five branches one a decade approximate the ln law only, and the departure
 depends on the grid. The plot below (make plots, tools/plots.tcl) shows the exact five-branch
@@ -584,7 +623,9 @@ follows vin - vcm, and in hold each side's charge Cs vc + sum Ck v is conserved,
 that the branches take comes out of vc. The held output adds the amplifier's offset, gain error
 and droop, and settles to the held value by slewing and then one pole. The outputs sit on vcm
 outside hold, as po holds them in track and reset, and atp and atn follow them while tmx is
-asserted and keep the end of the hold on the tester's 10 pF. Icarus runs the whole tester grid,
+asserted and keep the end of the hold on the tester's 10 pF. The model leaves out the step that
+the test mux's opening puts on the pins (section 7), which is the same at every th and so lands
+in the fit's intercept when every read of the grid follows its hold. Icarus runs the whole tester grid,
 56 measurements with the product's 500 us reset each, in about a quarter of a second.
 
 The model bench (tools/model_check.tcl, a command bench of signoff/polder-hold.toml that lists

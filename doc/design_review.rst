@@ -18,10 +18,10 @@ was reviewed again with runs on copies of the project (W1 to W8), and the change
 once more against the netlists (P1 to P4). Building the changes gave D1 to D5. The design with
 its five drawn leaves was then reviewed with runs on copies (E1 to E5), and its changed plan
 read by hand (Q1 to Q4), with a row for CI's time (C1). E2, E4 and Q3 were built after the
-others. Each finding is listed with its failing case, severity, fix and the test or run that
+others. A run of the test mode across the end of its hold gave T1. Each finding is listed with its failing case, severity, fix and the test or run that
 covers it. Figures in the failing cases of R1 to S3 and Q1 to Q4 are the reviewers' hand
-calculations or the runs that they name, those of V1 to W8, D1 to D5, E1 to E5 and C1 come from
-the runs named there, and figures in the last column come from the named bench. "Extracted core"
+calculations or the runs that they name, those of V1 to W8, D1 to D5, E1 to E5, C1 and T1 come
+from the runs named there, and figures in the last column come from the named bench. "Extracted core"
 marks a run with bootswitch and caparray extracted from their layout and the other blocks as
 schematics, "five leaves extracted" one with bootswitch, caparray, holdamp, cmfb and bias
 extracted and phasegen and testmux as schematics. "The final CI run" is the run that the
@@ -493,3 +493,21 @@ The table below lists every finding.
        function at ss_hot 138.9 s to 84.0 s of CPU, 1.1513 to 1.1518 mV; sfdr at ss_hot
        1104.1 s to 609.0 s, 96.24 to 96.30 dB (datasheet, CI time); final CI run: 23 min 0 s of
        wall time and 10,094 s of user CPU
+   * - T1
+     - The documents never said when the tester may read atp - atn. The clk edge that ends the
+       hold opens the test mux 2.09 ns later at typ (1.87 ns at ff_cold), and the mux's charge
+       then steps atp - atn by about 2 mV with the sign of the level, which the tester's 10 pF
+       keep. A 12.8 us read at the end of a 128-cycle hold falls after that edge, and with the
+       other reads inside their holds the fit gives a negative tan d. No bench of the project
+       read across the end of the hold.
+     - medium
+     - The datasheet's ports and section 7 require every read inside the hold, before the clk
+       edge that ends it, so a read at TH needs a hold of TH/100 ns + 1 cycles and the 51.2 us
+       point is read in the last cycle of a 512-cycle hold with the time read as th_s. make
+       testmode VIEW=transistors prints the read window, the mux's opening, p2's fall and the
+       pins' step after the hold. Section 8 says that the model leaves the step out.
+     - make testmode VIEW=transistors TS=100n TH=12.8u at typ, ss_cold and ff_cold and +-0.9 V
+       (commit 747a7bc, five leaves extracted): mux opens 1.87 to 2.33 ns after the edge, step
+       1.73 to 2.21 mV; make tandelta on readings of single holds of 9, 32 and 128 cycles at
+       typ: 1.2033e-3 with every read inside, -1.92e-4 with the 12.8 us read after its hold
+       (datasheet, section 7)
