@@ -518,14 +518,15 @@ during a measurement is ignored, and both codes are latched with the start.
 
 The tester must read atp - atn inside the hold, before the clk edge that ends it. That edge
 opens the test mux about 2 ns later and before p2 falls, and the charge that the opening mux
-injects then steps atp - atn by about 2 mV, with the sign of the level. The tester's 10 pF keep that step
-until the next track. The sampling instant (p1e falling) follows the clk edge that starts the
-hold by 2.4 to 3.0 ns, so a read at TH after the sampling instant needs a hold of at least
-TH/100 ns + 1 cycles. The tan d row's reads at 0.8, 3.2 and 12.8 us are taken in one hold of
-129 cycles or more for each level (the tan d bench holds for 130). An 8-cycle hold ends 0.797 us
-after its sampling instant, below the fit's shortest th of 0.8 us. The grid's 51.2 us point can
-only be read in the last cycle of a 512-cycle hold, and the readings then carry the time
-actually read as th_s.
+injects then steps atp - atn by about 2 mV, with the sign of the level. The tester's 10 pF keep
+that step until the next track. The sampling instant (p1e falling) follows the clk edge that
+starts the hold by 2.4 to 3.0 ns in the table below, so a read at TH after the sampling instant
+needs a hold of at least TH/100 ns + 1 cycles. The tan d row's reads at 0.8, 3.2 and 12.8 us
+are taken in one hold of 129 cycles or more for each level (the tan d bench holds for 130). An
+8-cycle hold ends 0.797 us after its sampling instant at typ (make testmode VIEW=transistors
+TS=100n TH=0.8u), below the fit's shortest th of 0.8 us. The grid's 51.2 us point can only be
+read in the last cycle of a 512-cycle hold, and the readings then carry the time actually read
+as th_s.
 
 The table below gives the read window of one measurement at each level (make testmode
 VIEW=transistors TS=100n TH=12.8u LEVEL=0.9 and LEVEL=-0.9 at commit 747a7bc, five leaves
@@ -624,9 +625,10 @@ that the branches take comes out of vc. The held output adds the amplifier's off
 and droop, and settles to the held value by slewing and then one pole. The outputs sit on vcm
 outside hold, as po holds them in track and reset, and atp and atn follow them while tmx is
 asserted and keep the end of the hold on the tester's 10 pF. The model leaves out the step that
-the test mux's opening puts on the pins (section 7), which is the same at every th and so lands
-in the fit's intercept when every read of the grid follows its hold. Icarus runs the whole tester grid,
-56 measurements with the product's 500 us reset each, in about a quarter of a second.
+the test mux's opening puts on the pins (section 7). On the transistors that step is the same at
+every th, so reads that all follow their holds would carry it into the fit's intercept only.
+Icarus runs the whole tester grid, 56 measurements with the product's 500 us reset each, in
+about a quarter of a second.
 
 The model bench (tools/model_check.tcl, a command bench of signoff/polder-hold.toml that lists
 every leaf) runs three sets of simulations at the corner. Block runs give the parameters:
