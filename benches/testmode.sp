@@ -96,8 +96,8 @@ ctn atn 0 10p
 .tran 2n {tstop}
 
 .control
-save v(vdda) v(vddd) v(vsp) v(vsn) v(atp) v(atn) v(clk) v(xdut.xana.p1) v(xdut.xana.p1e) v(xdut.xana.p2)
-+ v(xdut.xana.ptm)
+save v(vdda) v(vddd) v(vsp) v(vsn) v(atp) v(atn) v(clk)
++ v(xdut.xana.p1) v(xdut.xana.p1e) v(xdut.xana.p2) v(xdut.xana.ptm)
 run
 let half = v(vdda)[0]/2
 let half_logic = v(vddd)[0]/2

@@ -140,7 +140,6 @@ proc testmode::model_params {corner folder} {
     return $plusargs
 }
 
-# The product sequencer, with its full reset, around the model
 # One folder a run, so that runs at other corners, codes or levels can go side by side
 proc testmode::run_folder {settings} {
     return [format "build/testmode/%s-%s-ts%d-th%d-%s" [dict get $settings view] \
@@ -148,6 +147,7 @@ proc testmode::run_folder {settings} {
         [dict get $settings th_cycles] [dict get $settings level]]
 }
 
+# The product sequencer, with its full reset, around the model
 proc testmode::run_model {settings} {
     set folder [run_folder $settings]
     file mkdir $folder
