@@ -18,11 +18,11 @@ was reviewed again with runs on copies of the project (W1 to W8), and the change
 once more against the netlists (P1 to P4). Building the changes gave D1 to D5. The design with
 its five drawn leaves was then reviewed with runs on copies (E1 to E5), and its changed plan
 read by hand (Q1 to Q4), with a row for CI's time (C1). E2, E4 and Q3 were built after the
-others. A run of the test mode across the end of its hold gave T1. Each finding is listed with its failing case, severity, fix and the test or run that
-covers it. Figures in the failing cases of R1 to S3 and Q1 to Q4 are the reviewers' hand
-calculations or the runs that they name, those of V1 to W8, D1 to D5, E1 to E5, C1 and T1 come
-from the runs named there, and figures in the last column come from the named bench. "Extracted core"
-marks a run with bootswitch and caparray extracted from their layout and the other blocks as
+others. A run of the test mode across the end of its hold gave T1. Each finding is listed with
+its failing case, severity, fix and the test or run that covers it. Figures in the failing
+cases of R1 to S3 and Q1 to Q4 are the reviewers' hand calculations or the runs that they name,
+those of V1 to W8, D1 to D5, E1 to E5, C1 and T1 come from the runs named there, and figures in
+the last column come from the named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their layout and the other blocks as
 schematics, "five leaves extracted" one with bootswitch, caparray, holdamp, cmfb and bias
 extracted and phasegen and testmux as schematics. "The final CI run" is the run that the
 datasheet's section 5 names.
