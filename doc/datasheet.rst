@@ -524,9 +524,9 @@ starts the hold by 2.4 to 3.0 ns in the table below, so a read at TH after the s
 needs a hold of at least TH/100 ns + 1 cycles. The tan d row's reads at 0.8, 3.2 and 12.8 us
 are taken in one hold of 129 cycles or more for each level (the tan d bench holds for 130). An
 8-cycle hold ends 0.797 us after its sampling instant at typ (make testmode VIEW=transistors
-TS=100n TH=0.8u at commit 747a7bc), below the fit's shortest th of 0.8 us. The grid's 51.2 us point can only be
-read in the last cycle of a 512-cycle hold, and the readings then carry the time actually read
-as th_s.
+TS=100n TH=0.8u at commit 747a7bc), below the fit's shortest th of 0.8 us. The grid's 51.2 us
+point can only be read in the last cycle of a 512-cycle hold, and the readings then carry the
+time actually read as th_s.
 
 The table below gives the read window of one measurement at each level (make testmode
 VIEW=transistors TS=100n TH=12.8u LEVEL=0.9 and LEVEL=-0.9 at commit 747a7bc, five leaves
