@@ -22,10 +22,10 @@ others. A run of the test mode across the end of its hold gave T1. Each finding 
 its failing case, severity, fix and the test or run that covers it. Figures in the failing
 cases of R1 to S3 and Q1 to Q4 are the reviewers' hand calculations or the runs that they name,
 those of V1 to W8, D1 to D5, E1 to E5, C1 and T1 come from the runs named there, and figures in
-the last column come from the named bench. "Extracted core" marks a run with bootswitch and caparray extracted from their layout and the other blocks as
-schematics, "five leaves extracted" one with bootswitch, caparray, holdamp, cmfb and bias
-extracted and phasegen and testmux as schematics. "The final CI run" is the run that the
-datasheet's section 5 names.
+the last column come from the named bench. "Extracted core" marks a run with bootswitch and
+caparray extracted from their layout and the other blocks as schematics, "five leaves
+extracted" one with bootswitch, caparray, holdamp, cmfb and bias extracted and phasegen and
+testmux as schematics. "The final CI run" is the run that the datasheet's section 5 names.
 
 2 Findings
 ==========
